@@ -1,0 +1,164 @@
+// ----------------------------------------------------------------------------
+// alt3lvl_seq.sv  PFM sequencer with redundant state selection
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module alt3lvl_seq #(
+    parameter int PRECHARGE_CYCLES = 500
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic reg_low,
+    input  logic fc_high,
+    input  logic vbat_good,
+    input  logic il_pos,
+    input  logic ton_done,
+    input  logic zero,
+    output logic g0,
+    output logic g1,
+    output logic g2,
+    output logic g3,
+    output logic damp,
+    output logic pre_en,
+    output logic soft_start,
+    output logic sns_en,
+    output logic ton_start,
+    output logic reg_strobe,
+    output logic fc_strobe
+);
+
+  typedef enum logic [1:0] {
+    PRECHARGE = 2'd0,
+    SOFT      = 2'd1,
+    RUN       = 2'd2
+  } mode_t;
+
+  typedef struct packed {
+    mode_t      mode;
+    logic [9:0] count;
+    logic       decided;
+    logic       pulse;
+    logic       half_s2;
+    logic       sign;
+    logic       pre_strobe;
+  } state_t;
+
+  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+
+  state_t state, state_rise, state_fall;
+  logic   ton_seen, pos_seen, zero_seen;
+
+  // ----------------------------------------------------------------------------
+  // Pulse events
+  // ----------------------------------------------------------------------------
+  // The on-time end, the first positive current and the zero-current turn-off
+  // arrive between clock edges and act at once. Each is caught in a flop that is
+  // cleared whenever no pulse runs.
+
+  always_ff @(posedge ton_done or negedge state.pulse)
+    if (!state.pulse) ton_seen <= 1'b0;
+    else ton_seen <= 1'b1;
+
+  always_ff @(posedge il_pos or negedge state.pulse)
+    if (!state.pulse) pos_seen <= 1'b0;
+    else pos_seen <= 1'b1;
+
+  always_ff @(posedge zero or negedge state.pulse)
+    if (!state.pulse) zero_seen <= 1'b0;
+    else zero_seen <= 1'b1;
+
+  // ----------------------------------------------------------------------------
+  // Decisions at both clock edges
+  // ----------------------------------------------------------------------------
+
+  function automatic state_t next_state(state_t now, logic rising);
+    state_t next = now;
+    logic   timed_out;
+
+    if (now.mode == PRECHARGE) begin
+      next.pulse      = 1'b0;
+      next.decided    = 1'b0;
+      next.pre_strobe = rising;
+      if (rising) begin
+        if (!vbat_good) next.count = '0;
+        else if (now.count + 10'd1 >= PRECHARGE_CYCLES) begin
+          next.mode  = SOFT;
+          next.count = '0;
+        end else next.count = now.count + 10'd1;
+      end
+      return next;
+    end
+
+    next.pre_strobe = 1'b0;
+    if (!vbat_good) begin
+      next.mode    = PRECHARGE;
+      next.count   = '0;
+      next.pulse   = 1'b0;
+      next.decided = 1'b0;
+      return next;
+    end
+
+    // A zero state with no positive current by this edge ends here and keeps the sign.
+    timed_out = now.pulse && ton_seen && !pos_seen && !zero_seen;
+    if (now.pulse && !zero_seen) begin
+      if (timed_out) begin
+        next.pulse   = 1'b0;
+        next.decided = 1'b0;
+      end
+      return next;
+    end
+
+    if (now.pulse) begin
+      next.pulse = 1'b0;
+      if (pos_seen) next.sign = 1'b1;
+    end
+
+    if (!now.decided) next.decided = 1'b1;
+    else begin
+      next.decided = 1'b0;
+      if (reg_low) begin
+        next.pulse   = 1'b1;
+        next.half_s2 = fc_high ^ next.sign;
+      end else if (now.mode == SOFT) next.mode = RUN;
+    end
+    return next;
+  endfunction
+
+  // Dual-edge register: the state is the XOR of a rising-edge and a
+  // falling-edge bank, so only one bank changes at each edge and the state
+  // never glitches.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) state_rise <= RESET_STATE;
+    else state_rise <= next_state(state, 1'b1) ^ state_fall;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) state_fall <= '0;
+    else state_fall <= next_state(state, 1'b0) ^ state_rise;
+
+  assign state = state_rise ^ state_fall;
+
+  // ----------------------------------------------------------------------------
+  // Commands
+  // ----------------------------------------------------------------------------
+
+  logic running, on_time, zero_state, stage_idle;
+
+  assign running    = state.mode != PRECHARGE;
+  assign on_time    = running && state.pulse && !ton_seen;
+  assign zero_state = running && state.pulse && ton_seen && !zero_seen;
+  assign stage_idle = !state.pulse || zero_seen;
+
+  assign g0         = on_time && state.half_s2;
+  assign g1         = on_time && !state.half_s2;
+  assign g2         = (on_time && state.half_s2) || zero_state;
+  assign g3         = !(on_time && state.half_s2);
+  assign damp       = running && stage_idle;
+  assign pre_en     = !running;
+  assign soft_start = state.mode == SOFT;
+  assign sns_en     = running && state.pulse && ton_seen;
+  assign ton_start  = running && state.pulse;
+  assign reg_strobe = running && state.decided;
+  assign fc_strobe  = running ? state.decided && reg_low : state.pre_strobe;
+
+endmodule
