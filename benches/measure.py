@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  converter figures from ngspice waveforms
+# ----------------------------------------------------------------------------
+"""Efficiency, ripple, error, stress and timing figures of the alt3lvl benches.
+
+Each bench writes its waveforms with ngspice's `write` command, and this module
+prints the figures as `name = value` lines for the sign-off tool.
+"""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+
+class WaveformError(Exception):
+    """A waveform file that is missing, empty or cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ASCII) into {name: array}, names in lower case."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    data = path.read_bytes()
+    if not data:
+        raise WaveformError(f"{path}: the waveform file is empty")
+
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise WaveformError(f"{path}: the header ends before the data")
+        line = data[position:end].decode("ascii", errors="replace").rstrip("\r")
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "variables":
+            count = _header_int(header, "no. variables", path)
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                if end < 0:
+                    raise WaveformError(f"{path}: the list of variables is cut short")
+                fields = data[position:end].decode("ascii", errors="replace").split()
+                position = end + 1
+                if len(fields) < 3 or not fields[0].isdigit():
+                    raise WaveformError(f"{path}: unreadable variable line {fields!r}")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            break
+        elif key:
+            header[key] = value.strip()
+        if len(header) > 50:
+            raise WaveformError(f"{path}: not an ngspice raw file")
+
+    count = _header_int(header, "no. variables", path)
+    points = _header_int(header, "no. points", path)
+    if "complex" in header.get("flags", "").lower():
+        raise WaveformError(f"{path}: complex data; a transient is expected")
+    if count < 2 or points < 2 or len(names) != count:
+        raise WaveformError(f"{path}: {count} variables and {points} points; a transient needs two or more of each")
+
+    if key == "binary":
+        body = data[position:]
+        if len(body) < 8 * count * points:
+            raise WaveformError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
+        table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        words = data[position:].decode("ascii", errors="replace").split()
+        try:
+            table = _ascii_values(words, count, points)
+        except ValueError as error:
+            raise WaveformError(f"{path}: unreadable value ({error})") from None
+
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: the waveforms hold values that are not finite")
+    waves = {name: table[:, index].copy() for index, name in enumerate(names)}
+    time = waves.get("time")
+    if time is None:
+        raise WaveformError(f"{path}: no time vector; a transient is expected")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return waves
+
+
+def _header_int(header, key, path):
+    try:
+        return int(header[key])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: the header has no readable '{key}'") from None
+
+
+def _ascii_values(words, count, points):
+    """ASCII raw data: each point is its index followed by count values."""
+    values = []
+    index = 0
+    while index < len(words):
+        int(words[index])
+        row = [float(word) for word in words[index + 1:index + 1 + count]]
+        if len(row) != count:
+            raise ValueError("a point is cut short")
+        values.append(row)
+        index += 1 + count
+    if len(values) != points:
+        raise ValueError(f"{len(values)} points, {points} expected")
+    return np.array(values)
+
+
+def vector(waves, name):
+    """One waveform by name; a missing one is an error, never a zero."""
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveformError(f"the waveforms hold no {name}; they hold {', '.join(sorted(waves))}") from None
+
+
+# ----------------------------------------------------------------------------
+# Windows and integrals
+# ----------------------------------------------------------------------------
+
+def whole_periods(time, start, period):
+    """The window from start that holds the largest whole number of periods."""
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if start < time[0] or count < 1:
+        raise WaveformError(f"the run from {time[0]:.3g} s to {time[-1]:.3g} s holds no whole period after {start:.3g} s")
+    return start, start + count * period
+
+
+def value_at(time, wave, instant):
+    return float(np.interp(instant, time, wave))
+
+
+def integral(time, wave, start, stop):
+    """Trapezoidal integral of a waveform from start to stop, with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, wave, start)], wave[inside], [value_at(time, wave, stop)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def within(time, wave, start, stop):
+    """The samples of a waveform from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([value_at(time, wave, start)], wave[inside], [value_at(time, wave, stop)]))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def stored_energy(capacitances, voltages, coil, current):
+    """(1/2) C V^2 of each capacitor plus (1/2) L I^2 of the coil."""
+    energy = 0.5 * coil * current ** 2
+    for capacitance, voltage in zip(capacitances, voltages):
+        energy = energy + 0.5 * capacitance * voltage ** 2
+    return energy
+
+
+def efficiency_pct(time, supplies, load, storage, start, stop):
+    """Load energy over supply energy less the change of stored energy, in percent.
+
+    supplies and load are lists of (voltage, current) pairs; storage is the
+    stored energy as a waveform.
+    """
+    supplied = sum(integral(time, voltage * current, start, stop) for voltage, current in supplies)
+    delivered = sum(integral(time, voltage * current, start, stop) for voltage, current in load)
+    spent = supplied - (value_at(time, storage, stop) - value_at(time, storage, start))
+    if spent <= 0:
+        raise WaveformError(f"the supplies gave {spent:.3g} J net over the window, so no efficiency can be formed")
+    return 100.0 * delivered / spent
+
+
+def mean_power(time, supplies, storage, start, stop):
+    """Supply power less the change of stored energy, averaged over the window."""
+    supplied = sum(integral(time, voltage * current, start, stop) for voltage, current in supplies)
+    stored = value_at(time, storage, stop) - value_at(time, storage, start)
+    return (supplied - stored) / (stop - start)
+
+
+def mean(time, wave, start, stop):
+    return integral(time, wave, start, stop) / (stop - start)
+
+
+def worst_error_pct(time, wave, target, start, stop):
+    """Largest deviation of a waveform from its target (a number or a waveform), in percent of the target."""
+    samples = within(time, wave, start, stop)
+    reference = within(time, target, start, stop) if np.ndim(target) else np.full_like(samples, target)
+    if np.any(reference <= 0):
+        raise WaveformError("the target of an error figure is not positive")
+    return float(np.max(np.abs(samples - reference) / reference) * 100.0)
+
+
+def switch_stress(terminals, time=None, start=None, stop=None):
+    """Largest voltage between any two terminals of any switch.
+
+    terminals maps a switch name to its list of terminal waveforms; returns (volts, switch).
+    """
+    worst, where = -np.inf, ""
+    for name, waves in terminals.items():
+        if len(waves) < 2:
+            raise ValueError(f"switch {name} needs two or more terminals")
+        for first in range(len(waves)):
+            for second in range(first + 1, len(waves)):
+                difference = waves[first] - waves[second]
+                if time is not None:
+                    difference = within(time, difference, start, stop)
+                stress = float(np.max(np.abs(difference)))
+                if stress > worst:
+                    worst, where = stress, name
+    return worst, where
+
+
+def rising_crossings(time, wave, level):
+    """Instants at which a waveform rises through a level, interpolated."""
+    below = wave[:-1] < level
+    above = wave[1:] >= level
+    index = np.nonzero(below & above)[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def falling_crossings(time, wave, level):
+    return rising_crossings(time, -wave, -level)
+
+
+def settling_time(time, wave, target, tolerance, start):
+    """Time from start until the waveform enters target +- tolerance and stays there to the end of the run.
+
+    Returns nan when the waveform is outside the band at the end of the run.
+    """
+    after = time >= start
+    outside = np.abs(wave[after] - target) > tolerance
+    if outside[-1]:
+        return float("nan")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    times, values = time[after], wave[after]
+    edge = target + np.sign(values[last] - target) * tolerance
+    crossing = times[last] + (edge - values[last]) * (times[last + 1] - times[last]) / (values[last + 1] - values[last])
+    return float(crossing - start)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def power_stage(waves):
+    """The terminal waveforms of M0 to M3 (body terminals included)."""
+    vbat, top, bot, lx = (vector(waves, name) for name in ("v(vbat)", "v(top)", "v(bot)", "v(lx)"))
+    gates = [vector(waves, f"v(xdut.xpwr.g{index})") for index in range(4)]
+    ground = np.zeros_like(vbat)
+    return {
+        "M0": [vbat, top, gates[0]],
+        "M1": [top, lx, gates[1]],
+        "M2": [lx, bot, gates[2]],
+        "M3": [bot, ground, gates[3]],
+    }
+
+
+def flying_voltage(waves):
+    return vector(waves, "v(top)") - vector(waves, "v(bot)")
+
+
+def storage(waves, options):
+    return stored_energy([options.cout, options.cfly], [vector(waves, "v(vout)"), flying_voltage(waves)],
+                         options.coil, vector(waves, "i(l1)"))
+
+
+def supplies(waves):
+    return [(vector(waves, "v(vbat)"), vector(waves, "i(vibat)")), (vector(waves, "v(vdd)"), vector(waves, "i(vidd)"))]
+
+
+def residual_currents(waves):
+    """Coil current at each zero-current turn-off of M2, in A.
+
+    That turn-off is the fall of M2's gate while BOT is near ground (the end of
+    the zero state); the end of S2 has BOT near VBAT/2.
+    """
+    time = vector(waves, "time")
+    bot = vector(waves, "v(bot)")
+    drive = vector(waves, "v(xdut.xpwr.g2)") - bot
+    level = 0.5 * float(np.median(flying_voltage(waves)))
+    found = []
+    for instant in falling_crossings(time, drive, level):
+        if value_at(time, bot, instant) < 0.2:
+            found.append(value_at(time, vector(waves, "i(l1)"), instant))
+    return np.array(found)
+
+
+def report(figures, out=sys.stdout):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+
+
+def steady(waves, options):
+    time = vector(waves, "time")
+    start, stop = whole_periods(time, options.start, options.period)
+    vout = vector(waves, "v(vout)")
+    load = [(vout, vector(waves, "i(viload)"))]
+    stress, _ = switch_stress(power_stage(waves), time, start, stop)
+    residual = residual_currents(waves)
+    figures = {
+        "vout_mean_v": mean(time, vout, start, stop),
+        "eff_pct": efficiency_pct(time, supplies(waves), load, storage(waves, options), start, stop),
+        "vout_err_pct": worst_error_pct(time, vout, options.vout, start, stop),
+        "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
+        "vsw_max_v": stress,
+        "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9))),
+    }
+    if len(residual):
+        figures["residual_ma"] = float(np.max(np.abs(residual)) * 1e3)
+    return figures
+
+
+def loadstep(waves, options):
+    time = vector(waves, "time")
+    start, stop = options.start, time[-1]
+    stress, _ = switch_stress(power_stage(waves), time, start, stop)
+    return {
+        "vout_err_pct": worst_error_pct(time, vector(waves, "v(vout)"), options.vout, start, stop),
+        "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
+        "vsw_max_v": stress,
+    }
+
+
+def startup(waves, options):
+    time = vector(waves, "time")
+    pulses = rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)
+    if not len(pulses):
+        raise WaveformError("the converter never started a pulse")
+    settle = settling_time(time, vector(waves, "v(vout)"), options.vout, options.vout * options.band / 100, pulses[0])
+    stress, _ = switch_stress(power_stage(waves), time, time[0], time[-1])
+    return {"first_pulse_us": pulses[0] * 1e6, "settle_us": settle * 1e6, "vsw_max_v": stress}
+
+
+def precharge(waves, options):
+    time = vector(waves, "time")
+    instant = options.ramp + options.after
+    if instant > time[-1]:
+        raise WaveformError(f"the run ends at {time[-1]:.3g} s, before the check at {instant:.3g} s")
+    vfly = value_at(time, flying_voltage(waves), instant)
+    half = value_at(time, vector(waves, "v(vbat)"), instant) / 2
+    stress, _ = switch_stress(power_stage(waves), time, time[0], time[-1])
+    return {"vfly_err_pct": abs(vfly - half) / half * 100.0, "vsw_max_v": stress,
+            "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)))}
+
+
+def quiescent(waves, options):
+    time = vector(waves, "time")
+    start, stop = whole_periods(time, options.start, options.period)
+    power = mean_power(time, supplies(waves), storage(waves, options), start, stop)
+    return {"power_uw": power * 1e6,
+            "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)))}
+
+
+BENCHES = {"steady": steady, "loadstep": loadstep, "startup": startup, "precharge": precharge, "quiescent": quiescent}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one alt3lvl bench from its waveform file.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("raw", help="ngspice raw file written by the bench")
+    parser.add_argument("--cout", type=float, default=None, help="output capacitance, F")
+    parser.add_argument("--cfly", type=float, default=None, help="flying capacitance, F")
+    parser.add_argument("--coil", type=float, default=None, help="coil inductance, H")
+    parser.add_argument("--period", type=float, default=None, help="clock period, s")
+    parser.add_argument("--start", type=float, default=None, help="start of the measuring window, s")
+    parser.add_argument("--vout", type=float, default=None, help="nominal output, V")
+    parser.add_argument("--band", type=float, default=None, help="settling band, % of the nominal output")
+    parser.add_argument("--ramp", type=float, default=None, help="start of the battery ramp, s")
+    parser.add_argument("--after", type=float, default=None, help="check time after the ramp starts, s")
+    options = parser.parse_args(argv)
+
+    needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout"],
+              "loadstep": ["start", "vout"],
+              "startup": ["vout", "band"],
+              "precharge": ["ramp", "after"],
+              "quiescent": ["cout", "cfly", "coil", "period", "start"]}[options.bench]
+    missing = [name for name in needed if getattr(options, name) is None]
+    if missing:
+        parser.error(f"{options.bench} needs {', '.join('--' + name for name in missing)}")
+
+    try:
+        figures = BENCHES[options.bench](read_raw(options.raw), options)
+    except WaveformError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    report({f"{name}": value for name, value in figures.items()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
