@@ -1,0 +1,26 @@
+alt3lvl load step from 0.1 mA to 2 mA and back
+* ----------------------------------------------------------------------------
+* loadstep.sp  whole converter over a load step
+* ----------------------------------------------------------------------------
+
+.include board.inc
+.include ../spice/alt3lvl.spice
+.model alt3lvl_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/alt3lvl_seq_settled.vvp"]
+
+.param vbat=3.0 vdd=1.8
+
+Vbat  bat     0 {vbat}
+Vrst  rst_src 0 pwl(0 0 50n 0 52n {vdd})
+Iload load    0 pwl(0 0.1m 60u 0.1m 60.1u 2m 130u 2m 130.1u 0.1m)
+
+* settled start: output at the reference, flying capacitor at VBAT/2
+.ic v(vout)=0.995 v(top)={vbat/2} v(bot)=0 v(vbat)={vbat} v(vbat_in)={vbat} v(xdut.xpwr.vbm)={vbat/2}
+
+.tran 1n 200u
+
+.control
+run
+write loadstep.raw v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1) v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+.endc
+
+.end

@@ -1,0 +1,26 @@
+alt3lvl quiescent power at no load from a settled start
+* ----------------------------------------------------------------------------
+* quiescent.sp  whole converter at no load
+* ----------------------------------------------------------------------------
+
+.include board.inc
+.include ../spice/alt3lvl.spice
+.model alt3lvl_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/alt3lvl_seq_settled.vvp"]
+
+.param vbat=3.0 vdd=1.8
+
+Vbat  bat     0 {vbat}
+Vrst  rst_src 0 pwl(0 0 50n 0 52n {vdd})
+Iload load    0 0
+
+* settled start: output at the reference, flying capacitor at VBAT/2
+.ic v(vout)=0.995 v(top)={vbat/2} v(bot)=0 v(vbat)={vbat} v(vbat_in)={vbat} v(xdut.xpwr.vbm)={vbat/2}
+
+.tran 1n 200u
+
+.control
+run
+write quiescent.raw v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1) v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+.endc
+
+.end
