@@ -1,0 +1,164 @@
+* ----------------------------------------------------------------------------
+* alt3lvl_drivers.spice  gate drivers, interlocks and VBM hold
+* ----------------------------------------------------------------------------
+* Break-before-make is made here, never in the sequencer: M0 waits for M3 off
+* and M2 on, M1 waits for the damper off and M2 off, M2 waits for M1 off.
+* M2 and M3 turn on when their drain node reaches its rail, or after a short
+* delay where the coil current does not carry it there.
+
+.subckt alt3lvl_drivers VBAT VSS VDD TOP BOT VBM LX G0C G1C G2C G3C DAMPC ZERO
++ R0 R1 R2 F0 F1 F2 G0 G1 G2 G3 DN DP
+
+* ----------------------------------------------------------------------------
+* VDD domain: M3
+* ----------------------------------------------------------------------------
+* BOT low sense
+XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the threshold sits near 0.4 V
+XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong pull-down
+
+* fallback delay
+XMD31 d3 G3C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, about 3 ns per stage
+XMD32 d3 G3C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD33 g3d d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD34 g3d d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+
+* BOT low or delay elapsed
+XMO31 xo3 botlo VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMO32 no3 g3d xo3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMO33 no3 botlo VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMO34 no3 g3d VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMO35 or3 no3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMO36 or3 no3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+
+* enable
+XMA31 en3b G3C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMA32 en3b or3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMA33 en3b G3C xa3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMA34 xa3 or3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+
+* taper into 2.5 pF
+XMT31 a3 en3b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1
+XMT32 a3 en3b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
+XMT33 b3 a3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 4
+XMT34 b3 a3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper 4
+XMT35 G3 b3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=34.32 ps=34.32 $ 1 ns into M3's gate
+XMT36 G3 b3 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=17.16 ps=17.16 $ 1 ns out of M3's gate
+
+* M3 off sense
+XMS31 m3off G3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so m3off rises only below about 0.4 V
+XMS32 m3off G3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
+
+* ----------------------------------------------------------------------------
+* VDD domain: M2 sense, requests and damper
+* ----------------------------------------------------------------------------
+* M2 on sense, thick oxide because G2 reaches VBAT in S2
+XMS21 m2onb G2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thick oxide gate
+XMS22 m2onb G2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thick oxide gate
+XMS23 m2on m2onb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMS24 m2on m2onb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+
+* M0 request: G0C, M3 off and M2 on
+XMR01 r0b G0C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XMR02 r0b m3off VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XMR03 r0b m2on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XMR04 r0b G0C xr01 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+XMR05 xr01 m3off xr02 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+XMR06 xr02 m2on VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+XMR07 R0 r0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the level shifter
+XMR08 R0 r0b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the level shifter
+
+* damper on for DAMPC or ZERO
+XMDA1 xda DAMPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR series pair
+XMDA2 dcb ZERO xda VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR series pair
+XMDA3 dcb DAMPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMDA4 dcb ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMDA5 DN dcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper nfet gate
+XMDA6 DN dcb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ damper nfet gate
+XMDA7 DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper pfet gate
+XMDA8 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ damper pfet gate
+
+* M1 request: G1C and damper off
+XMR11 r1b G1C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMR12 r1b DP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMR13 r1b G1C xr11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMR14 xr11 DP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMR15 R1 r1b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the level shifter
+XMR16 R1 r1b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the level shifter
+
+* M2 request: G2C unless ZERO, which turns M2 off without the sequencer
+XMZ1 zb ZERO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMZ2 zb ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+XMR21 r2b G2C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMR22 r2b zb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMR23 r2b G2C xr21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMR24 xr21 zb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMR25 R2 r2b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the level shifter
+XMR26 R2 r2b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the level shifter
+
+* ----------------------------------------------------------------------------
+* FLY domain (BOT to TOP): M1
+* ----------------------------------------------------------------------------
+XMF21 s2 G2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M2 off sense
+XMF22 s2 G2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ M2 off sense
+
+XMF11 n1b F1 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMF12 n1b s2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMF13 n1b F1 xf11 BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMF14 xf11 s2 BOT BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+XMF15 a1 n1b TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+XMF16 a1 n1b BOT BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMF17 G1 a1 TOP TOP sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=9.16 ps=9.16 $ weak turn-off, so LX slews over about 2 ns
+XMF18 G1 a1 BOT BOT sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4.35 pd=26.32 ps=26.32 $ fast turn-on of M1
+
+* ----------------------------------------------------------------------------
+* FLY domain: M2
+* ----------------------------------------------------------------------------
+* LX low sense
+XMLX1 lxl LX TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so lxl rises with LX near BOT
+XMLX2 lxl LX BOT BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong pull-down
+
+* fallback delay
+XMD21 d2 F2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD22 d2 F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD23 f2d d2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD24 f2d d2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+
+* LX low or delay elapsed
+XMO21 xo2 lxl TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMO22 no2 f2d xo2 TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMO23 no2 lxl BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMO24 no2 f2d BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XMO25 or2 no2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMO26 or2 no2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+
+* enable: F2, M1 off (G1 high) and the node condition
+XMA21 n2b F2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up, fast turn-off of M2
+XMA22 n2b G1 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XMA23 n2b or2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XMA24 n2b F2 xa21 BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+XMA25 xa21 G1 xa22 BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+XMA26 xa22 or2 BOT BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+
+* taper into 2.5 pF
+XMF23 a2 n2b TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1
+XMF24 a2 n2b BOT BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
+XMF25 b2 a2 TOP TOP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 4
+XMF26 b2 a2 BOT BOT sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper 4
+XMF27 G2 b2 TOP TOP sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=34.32 ps=34.32 $ 1 ns into M2's gate
+XMF28 G2 b2 BOT BOT sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=17.16 ps=17.16 $ 1 ns out of M2's gate
+
+* ----------------------------------------------------------------------------
+* HI domain (VBM to VBAT): M0 and the VBM hold
+* ----------------------------------------------------------------------------
+XMH1 h1 F0 VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1, also gates the refresh switch
+XMH2 h1 F0 VBM VBM sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
+XMH3 h2 h1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 4
+XMH4 h2 h1 VBM VBM sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper 4
+XMH5 G0 h2 VBAT VBAT sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=17.16 ps=17.16 $ weak turn-off, so TOP slews over about 2 ns
+XMH6 G0 h2 VBM VBM sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=34.32 ps=34.32 $ fast turn-on of M0
+
+* refresh of VBM from TOP while M0 is off
+XMRF VBM h1 TOP VBM sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=21.16 ps=21.16 $ deep n-well, p-well at VBM; settles VBM within one idle period
+XCH VBM VBAT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=96 $ 173 pF, twenty times M0's gate
+
+.ends alt3lvl_drivers
