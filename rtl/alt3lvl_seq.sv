@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module alt3lvl_seq #(
-    parameter int PRECHARGE_CYCLES = 500
+    parameter int PRECHARGE_CYCLES = 500,
+    parameter int SOFT_PULSES      = 64
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -120,7 +121,19 @@ module alt3lvl_seq #(
       if (reg_low) begin
         next.pulse   = 1'b1;
         next.half_s2 = fc_high ^ next.sign;
-      end else if (now.mode == SOFT) next.mode = RUN;
+
+        // Soft start also ends after a fixed number of pulses, because a load
+        // present at start-up can hold VOUT under VREF at the halved on-time.
+        if (now.mode == SOFT) begin
+          if (now.count + 10'd1 >= SOFT_PULSES) begin
+            next.mode  = RUN;
+            next.count = '0;
+          end else next.count = now.count + 10'd1;
+        end
+      end else if (now.mode == SOFT) begin
+        next.mode  = RUN;
+        next.count = '0;
+      end
     end
     return next;
   endfunction

@@ -107,15 +107,16 @@ XMF13 n1b F1 xf11 BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMF14 xf11 s2 BOT BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
 XMF15 a1 n1b TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
 XMF16 a1 n1b BOT BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-XMF17 G1 a1 TOP TOP sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=9.16 ps=9.16 $ weak turn-off, so LX slews over about 2 ns
+XMF17 G1 a1 TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak turn-off, so LX slews over about 2 ns
 XMF18 G1 a1 BOT BOT sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4.35 pd=26.32 ps=26.32 $ fast turn-on of M1
 
 * ----------------------------------------------------------------------------
 * FLY domain: M2
 * ----------------------------------------------------------------------------
-* LX low sense
-XMLX1 lxl LX TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so lxl rises with LX near BOT
-XMLX2 lxl LX BOT BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong pull-down
+* LX low sense, armed by F2
+XMLX1 lxl LX TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16 $ strong, so lxl rises while LX is about 1 V above BOT
+XMLX2 lxl LX xlx BOT sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
+XMLX3 xlx F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ open unless M2 is requested, so LX at VOUT draws no current
 
 * fallback delay
 XMD21 d2 F2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
