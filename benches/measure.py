@@ -297,6 +297,12 @@ def residual_currents(waves):
     return np.array(found)
 
 
+def within_window(instants, start, stop):
+    """The instants from start to stop."""
+    instants = np.asarray(instants)
+    return instants[(instants >= start) & (instants <= stop)]
+
+
 def report(figures, out=sys.stdout):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
@@ -309,13 +315,18 @@ def steady(waves, options):
     load = [(vout, vector(waves, "i(viload)"))]
     stress, _ = switch_stress(power_stage(waves), time, start, stop)
     residual = residual_currents(waves)
+    pulse_starts = within_window(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9), start, stop)
+    s2_starts = within_window(falling_crossings(time, vector(waves, "v(xdut.xpwr.g3)"), 0.9), start, stop)
     figures = {
         "vout_mean_v": mean(time, vout, start, stop),
         "eff_pct": efficiency_pct(time, supplies(waves), load, storage(waves, options), start, stop),
         "vout_err_pct": worst_error_pct(time, vout, options.vout, start, stop),
         "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
         "vsw_max_v": stress,
-        "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9))),
+        "vfly_mean_v": mean(time, flying_voltage(waves), start, stop),
+        "pulses": float(len(pulse_starts)),
+        "s2_pulses": float(len(s2_starts)),
+        "s1_pulses": float(len(pulse_starts) - len(s2_starts)),
     }
     if len(residual):
         figures["residual_ma"] = float(np.max(np.abs(residual)) * 1e3)

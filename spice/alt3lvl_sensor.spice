@@ -37,6 +37,11 @@ XMLA  outa  ISNS  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16
 XMLB  gate  ISNS  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ matches XMLA
 XMRA  outa  EN    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ reset high while disabled
 
+* No current flows in XRAB at balance, so it sets no offset. It limits the
+* swing of outa to about 0.2 V for 10 mV at the input, so the stage recovers
+* within a few nanoseconds after the input has been far past zero.
+XRAB  outa  gate  VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, gain of about 6 with 2 ns at outa
+
 * ----------------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------------

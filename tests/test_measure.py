@@ -189,3 +189,8 @@ def test_settling_undershoot_counts():
 def test_settling_outside_at_the_end_is_nan():
     time = np.linspace(0, 10e-6, 101)
     assert np.isnan(measure.settling_time(time, np.full_like(time, 0.9), 1.0, 0.03, 0))
+
+
+def test_window_keeps_both_ends():
+    kept = measure.within_window([1.0, 2.0, 3.0, 4.0], 2.0, 3.0)
+    assert list(kept) == [2.0, 3.0]

@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* alt3lvl_ontime.spice  on-time ramp, inversely proportional to VBAT
+* ----------------------------------------------------------------------------
+
+.subckt alt3lvl_ontime VBAT VSS VDD VREF START SOFT ITON DONE
+
+* ----------------------------------------------------------------------------
+* Control logic
+* ----------------------------------------------------------------------------
+* start inverter
+XMsip start_b START VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMsin start_b START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* charge enable, START high and DONE low
+XMep1 enable_p start_b VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice minimum
+XMep2 enable   DONE    enable_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, twice minimum
+XMen1 enable   start_b VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMen2 enable   DONE    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, stops the ramp at DONE
+
+* ----------------------------------------------------------------------------
+* Ramp current from VBAT
+* ----------------------------------------------------------------------------
+* The resistors end on a diode near 0.45 V, so the current is about
+* (VBAT - 0.45 V) / R. The comparator delay is part of the calibration and
+* restores the 1/VBAT law at 2.5 V and 3.3 V.
+XRnorm VBAT  leg_n VSS sky130_fd_pr__res_high_po w=0.35 l=1380 $ sets the normal on-time
+XRsoft VBAT  leg_s VSS sky130_fd_pr__res_high_po w=0.35 l=1380 $ doubles the current in soft start
+
+XMswn  leg_n  enable  idiode VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks VBAT, drop below 1 mV
+XMsws  leg_s  SOFT    leg_m  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks VBAT
+XMswm  leg_m  enable  idiode VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the soft switch
+
+* ----------------------------------------------------------------------------
+* Ramp mirrors and capacitor
+* ----------------------------------------------------------------------------
+XMnd   idiode idiode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching, small gate to settle fast
+XMnm   pdiode idiode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMnd
+XMpd   pdiode pdiode VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
+XMpm   ramp   pdiode VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMpd
+
+XCramp ramp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.48 pF, sets the on-time with the resistors
+XMrst  ramp start_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the ramp within 10 ns
+
+* ----------------------------------------------------------------------------
+* Threshold comparator
+* ----------------------------------------------------------------------------
+* bias from ITON
+XMpb   ITON   ITON   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 500 nA from the bias cell
+XMpc   nbias  ITON   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA
+XMnb   nbias  nbias  VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA reference
+XMnt   tail   nbias  VSS VSS sky130_fd_pr__nfet_01v8 w=2   l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 500 nA tail
+XMns   DONE   nbias  VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 250 nA, slow edge only at reset
+
+* input pair and load
+XMir   first  ramp   tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 for a few mV of offset
+XMiv   loadd  VREF   tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMir
+XMld   loadd  loadd  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMlm   first  loadd  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMld
+
+* output stage, DONE pulled up hard when the ramp passes VREF
+XMo    DONE   first  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rising edge into one buffer
+
+* defined state while the bias is off
+XMfh   first  START  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds XMo off
+XMdl   DONE   start_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, clears DONE
+
+.ends alt3lvl_ontime
