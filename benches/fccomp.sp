@@ -50,7 +50,8 @@ Xload_vb vbgood   0 0 vdd vdd vbgood_buf sky130_fd_sc_hd__buf_2
 
 .save v(top) v(vbat) v(vdd) v(strobe) v(fchigh) v(vbgood) i(Vidd) i(Vibat) i(Vitop)
 * The threshold rests on a fraction of a millivolt, so the tolerance is tightened.
-.options reltol=1e-4
+* Gear integration avoids false flips of the output latches at the long steps.
+.options reltol=1e-4 method=gear
 .tran 1n 166u 0 5n
 
 .control

@@ -33,8 +33,10 @@ Xsoft    soft_in  0 0 vdd vdd soft  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Comparator bias
 * ----------------------------------------------------------------------------
-* Ideal 500 nA sink switched by START in place of the bias cell.
-Biton    iton     0        i = {500n} * (v(start) > {vdd/2} ? 1 : 0)
+* The bias cell sinks 500 nA from ITON while START is high. Its sensor output
+* is disabled and parked on VDD.
+Ibias    vdd      ibias    100n
+Xbias    vdd 0 ibias 0 start vdd iton alt3lvl_bias
 
 * ----------------------------------------------------------------------------
 * Device under test and its load

@@ -57,9 +57,11 @@ let wrong_ma = wrong * abs(il_ma)
 let wrong_sign_ma = vecmax(wrong_ma)
 echo wrong_sign_ma = $&wrong_sign_ma
 
-* supply current while enabled
-meas tran charge integ i(Vsense) from=1u to=39u
-let sensor_current_ua = charge / 38u * 1e6
+* Supply current while enabled, taken before the first crossing. Near a
+* crossing the slow sweep holds the output stage near mid-rail for a long time,
+* which a real zero state passes in nanoseconds.
+meas tran charge integ i(Vsense) from=1u to=9u
+let sensor_current_ua = charge / 8u * 1e6
 echo sensor_current_ua = $&sensor_current_ua
 .endc
 
