@@ -13,7 +13,7 @@ Vbat  bat     0 pwl(0 0 1m 0 {1m + vbat/11e3} {vbat})
 Vrst  rst_src 0 pwl(0 0 1u 0 1.002u {vdd})
 Iload load    0 0
 
-.tran 50n 1.6m 0 200n
+.tran 10n 1.6m 0 10n
 
 .control
 run

@@ -15,7 +15,7 @@ Vbat  bat     0 pwl(0 0 {vbat/11e3} {vbat})
 Vrst  rst_src 0 pwl(0 0 1u 0 1.002u {vdd})
 Rload load    0 500
 
-.tran 10n 1.3m 0 50n
+.tran 10n 1.3m 0 10n
 
 .control
 run

@@ -121,3 +121,52 @@ The results column is filled from the runs named in section 2.
      - Hold capacitor at least twenty times M0's gate capacitance, and M0
        budgeted at 1.8 ohm.
      - efficiency at ss_hot and 2.5 V.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan raised four cases, each worked by hand. The
+table gives each case as it held for the plan, the action taken and what
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Case
+     - Action
+     - Covered by
+   * - C1
+     - 2.5 V, 2 mA present at start-up. At the halved on-time a pulse
+       carries about 0.75 nC, so VOUT stalls near 0.94 V, never exceeds
+       VREF, and soft start never ends.
+     - Soft start also ends after 64 pulses (SOFT_PULSES in the
+       sequencer).
+     - Own row startup_settle_load: the startup_load bench with 500 ohm
+       (2 mA at 1.0 V) from the battery ramp, tt, 2.5 V.
+   * - C2
+     - Battery before VDD. With no VDD nothing drives M3 or the precharge,
+       VFLY stays at 0 and the diode of M2 holds BOT near 0.6 V, so M0
+       blocks about 2.7 V.
+     - Not built. M0 off, the precharge legs on and a g5v0d10v5 pull-down
+       on BOT, all supplied from VBAT while VDD is absent, are needed.
+     - Open item battery_first in signoff/pending, with a battery-first
+       start-up run to be added with the fix.
+   * - C3
+     - No load at 3.3 V. VFLY is corrected only by pulses, which come every
+       few hundred milliseconds, while leakage at TOP can move VFLY by 5 %
+       in about 90 ms.
+     - Not built. A slow balance refresh in IDLE (an fccomp strobe every
+       few milliseconds and one precharge leg for one clock period) is
+       needed, with separate controls for the two legs.
+     - Open item idle_balance in signoff/pending.
+   * - C4
+     - A pulse needs one edge to decide and the next to start, so pulses
+       come at most once per clock period (1 MHz). At 2.5 V with the on-time
+       25 % short that carries only 1.4 mA against the 2 mA step.
+     - Still open. Strobing the comparators as soon as the stage returns
+       to IDLE needs both decisions to finish within the time left before
+       the next edge, which the 450 ns self-timed fccomp does not allow.
+     - vout_step at ff_cold and 2.5 V; open item pulse_rate in
+       signoff/pending.

@@ -16,7 +16,7 @@ XM2 LX G2 BOT BOT sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=60 ad=176.9 as=176.9 
 XM3 BOT G3 VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=60 ad=176.9 as=176.9 pd=1234.8 ps=1234.8 $ driven by VDD, so below 1.4 ohm
 
 * damper
-XMDN LX DN VOUT VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=11.16 ps=11.16 $ conducts below VOUT
-XMDP LX DP VOUT VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=22.32 ps=22.32 $ keeps the damper under 100 ohm where the nfet has no overdrive
+XMDN LX DN VOUT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=21.16 ps=21.16 $ conducts below VOUT
+XMDP LX DP VOUT VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=63.48 ps=63.48 $ about 70 ohm above VOUT, where the nfet has no overdrive and the well at VDD raises the pfet threshold
 
 .ends alt3lvl_switches
