@@ -19,10 +19,11 @@ width.
 ===============================================
 
 A scratch run of the whole converter with ``.tran 0.1n`` took 3 minutes for
-6.5 us. ngspice caps the internal step at the printing step, so a 1 ns step
-limited a 150 us run to at least 150 000 points. The whole-converter benches
-now give 10 ns (50 ns for the idle precharge bench) and leave the step to the
-truncation-error control, which still resolves every commutation.
+6.5 us. ngspice caps the internal step at the printing step, so a 0.1 ns step
+forced at least 65 000 points. The whole-converter benches give a 10 ns
+printing step and a 10 ns maximum step (note 7 says why the maximum is not
+larger), and leave the rest to the truncation-error control, which still
+resolves every commutation.
 
 3 ``soft`` is a SystemVerilog keyword
 =====================================
@@ -60,3 +61,54 @@ where LX rests at VOUT, and drew several microamperes from the flying
 capacitor. Its pull-down is now in series with a switch on F2, the M2
 request, so the sense is armed only while M2 is requested and draws no
 static current otherwise.
+
+7 Long steps decided the clocked comparators wrongly
+====================================================
+
+In the steady bench at 3.3 V the converter kept falling back into PRECHARGE,
+because VBAT-good read low at about half of the running decisions, with 5/12
+VBAT at 1.38 V against a 1.0 V reference. fccomp then used StrongARM latches
+started by its self-timed ramp, which gives the simulator no breakpoint. One
+accepted step of about 3 ns covered the whole regeneration. The decide nodes
+hold a few femtofarads, far below the charge tolerance of the truncation
+check, so the step was not rejected, and the latch was left near its balance
+point, from which it fell either way. The same cell alone decided correctly
+with a maximum step of 20 ns or less and failed at 50 ns, and in the whole
+converter it failed even at 10 ns.
+
+Both comparisons are now continuous-time two-stage comparators, biased only
+while the strobe or the evaluation is on, each followed by a latch that is
+transparent while eval and STROBE are both high. The comparator outputs reach
+a logic level before the latch opens, so the latch takes a level and no
+longer resolves a balanced pair. The latch closes one gate after STROBE falls,
+before the level shifter resets the sampling plates. The whole-converter
+benches keep a 10 ns maximum step.
+
+8 The zero latch fired as the sign rose
+=======================================
+
+In the whole converter, ZERO rose together with SIGN at the start of the zero
+state, and M2 opened with about 13 mA in the coil, which then ran through the
+body diodes. The arm latch was set by SIGN through one gate, while the zero
+set path waited for signb, the inverse of SIGN, to fall. While SIGN rose
+slowly, arm was set and signb was still high. The arm is now taken from a
+second inversion of signb, so the set path is already blocked when the arm
+sets.
+
+9 One wrong VBAT-good reading restarted the converter
+=====================================================
+
+The sequencer returned to PRECHARGE on any edge that saw VBAT-good low, and
+the comparator result was read again at every edge until the next strobe. One
+wrong decision therefore restarted precharge and soft start. VBAT-good is now
+read only at the edge that ends an fccomp strobe, and two low readings in a
+row are needed to return to PRECHARGE (and to clear the PRECHARGE count).
+
+10 The precharge legs did not match
+===================================
+
+The lower precharge switch was driven from VDD and the upper one from the
+battery domain. At 3.3 V the lower leg dropped 0.55 V and the upper 0.37 V,
+so TOP sat about 4 % above VBAT/2 and the divider resistance was about
+380 ohm. Both switches are now driven from the level shifter in the battery
+domain, and widened, and the resistors shortened to about 530 ohm.

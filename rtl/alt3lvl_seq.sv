@@ -43,9 +43,10 @@ module alt3lvl_seq #(
     logic       half_s2;
     logic       sign;
     logic       pre_strobe;
+    logic       bad;
   } state_t;
 
-  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0};
 
   state_t state, state_rise, state_fall;
   logic   ton_seen, pos_seen, zero_seen;
@@ -81,9 +82,12 @@ module alt3lvl_seq #(
       next.pulse      = 1'b0;
       next.decided    = 1'b0;
       next.pre_strobe = rising;
+      // A single low reading holds the count, a second one in a row clears it.
       if (rising) begin
-        if (!vbat_good) next.count = '0;
-        else if (now.count + 10'd1 >= PRECHARGE_CYCLES) begin
+        next.bad = !vbat_good;
+        if (!vbat_good) begin
+          if (now.bad) next.count = '0;
+        end else if (now.count + 10'd1 >= PRECHARGE_CYCLES) begin
           next.mode  = SOFT;
           next.count = '0;
         end else next.count = now.count + 10'd1;
@@ -91,13 +95,19 @@ module alt3lvl_seq #(
       return next;
     end
 
+    // VBAT-good is fresh only at the edge that ends an fccomp strobe. Two low
+    // readings in a row return to PRECHARGE, so one wrong comparator decision
+    // does not restart the converter.
     next.pre_strobe = 1'b0;
-    if (!vbat_good) begin
-      next.mode    = PRECHARGE;
-      next.count   = '0;
-      next.pulse   = 1'b0;
-      next.decided = 1'b0;
-      return next;
+    if (now.decided && reg_low) begin
+      next.bad = !vbat_good;
+      if (!vbat_good && now.bad) begin
+        next.mode    = PRECHARGE;
+        next.count   = '0;
+        next.pulse   = 1'b0;
+        next.decided = 1'b0;
+        return next;
+      end
     end
 
     // A zero state with no positive current by this edge ends here and keeps the sign.

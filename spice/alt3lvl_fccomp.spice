@@ -69,82 +69,72 @@ XMzq  quarter_bat strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XMzv  vb_div      strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * ----------------------------------------------------------------------------
+* Comparator bias
+* ----------------------------------------------------------------------------
+* Both comparators are continuous-time and biased only while STROBE or eval is
+* high. Their outputs settle to a logic level before eval rises, so the output
+* latches take a level, not a race between two balanced nodes.
+XMb1  pbias   pbias   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode
+XMb2  pbias   STROBE  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 uA while sampling
+XMb3  pbias   eval    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias until eval falls after STROBE
+XMb4  nbias   pbias   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy for the nfet tail
+XMb5  nbias   nbias   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail diode
+
+* latch enable
+* The latches are transparent only while both eval and STROBE are high. They
+* close one gate after STROBE falls, before the level shifter resets the
+* plates and moves the taps.
+XMe1  hold    eval    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NAND pull-up
+XMe2  hold    STROBE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NAND pull-up
+XMe3  hold    eval    xe   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pull-down
+XMe4  xe      STROBE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pull-down
+XMe5  pass    hold    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ inverter
+XMe6  pass    hold    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
+
+* ----------------------------------------------------------------------------
 * Flying-capacitor comparator
 * ----------------------------------------------------------------------------
-* PMOS StrongARM, because the taps sit between 0.6 V and 0.85 V.
-XMft  ftail     eval_b      VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58  $ slow start, so the plates follow the kick
-XMfh  fsense_h  half_top    ftail VDD sky130_fd_pr__pfet_01v8 w=20 l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 40 um2 of gate for matching, 2 um long for speed at ss_cold
-XMfq  fsense_q  quarter_bat ftail VDD sky130_fd_pr__pfet_01v8 w=20 l=2    ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matches XMfh
-
-XMfph fdecide_h fdecide_q fsense_h VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regenerates within 100 ns at ss_cold
-XMfpq fdecide_q fdecide_h fsense_q VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMfph
-XMfnh fdecide_h fdecide_q VSS      VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regenerates within 100 ns at ss_cold
-XMfnq fdecide_q fdecide_h VSS      VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMfnh
-
-Cw_fdecide_h fdecide_h VSS 2f $ wire estimate
-Cw_fdecide_q fdecide_q VSS 2f $ wire estimate
-
-* reset to VSS
-XMfrh fdecide_h eval_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMfrq fdecide_q eval_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMfsh fsense_h  eval_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMfsq fsense_q  eval_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+* PMOS pair, because the taps sit between 0.6 V and 0.85 V.
+XMft  ftail   pbias       VDD   VDD sky130_fd_pr__pfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ twice the bias
+XMfh  fa      half_top    ftail VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 40 um2 of gate for under 1 mV of offset
+XMfq  fb      quarter_bat ftail VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matches XMfh
+XMfma fa      fa          VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror, 16 um2 for matching
+XMfmb fb      fa          VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ matches XMfma
+* second stage, fo low for TOP/2 above VBAT/4
+XMfs  fo      fb          VSS   VSS sky130_fd_pr__nfet_01v8 w=1  l=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ gain stage
+XMfl  fo      pbias       VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=2 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ bias load
 
 * output latch
-* Two NOR gates. A rising fdecide_q (TOP/2 above VBAT/4) sets FCHIGH, and both
-* inputs are low during reset, so the decision is held until the next one.
-* Both decide nodes rise by up to 0.7 V before the latch regenerates. The long
-* pull-downs keep the gate threshold above that, to avoid a glitch on FCHIGH.
-XMop1 fo_stack  fdecide_h VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair, drives one kit buffer
-XMop2 FCHIGH    fc_low    fo_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair
-XMon1 FCHIGH    fdecide_h VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 1 V
-XMon2 FCHIGH    fc_low    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 1 V
-
-Cw_fchigh FCHIGH VSS 2f $ wire estimate
-Cw_fc_low fc_low VSS 2f $ wire estimate
-
-XMlp1 fl_stack  fdecide_q VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair
-XMlp2 fc_low    FCHIGH    fl_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair
-XMln1 fc_low    fdecide_q VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 1 V
-XMln2 fc_low    FCHIGH    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 1 V
+XMft1 fn      pass        fo    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMft2 fn      hold        fo    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMfi1 FCHIGH  fn          VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one kit buffer
+XMfi2 FCHIGH  fn          VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one kit buffer
+XMfi3 fq      FCHIGH      VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback inverter
+XMfi4 fq      FCHIGH      VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback inverter
+XMfh1 fn      hold        fq    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold
+XMfh2 fn      pass        fq    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold
 
 * ----------------------------------------------------------------------------
 * Battery-good comparator
 * ----------------------------------------------------------------------------
-* NMOS StrongARM, because both inputs sit near 1.0 V.
-XMvt  vtail     eval        VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
-XMvb  vsense_b  vb_div      vtail VSS sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, its gate loads the divider
-XMvr  vsense_r  VREF        vtail VSS sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMvb
-
-XMvnb vdecide_b vdecide_r vsense_b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
-XMvnr vdecide_r vdecide_b vsense_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMvnb
-XMvpb vdecide_b vdecide_r VDD      VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
-XMvpr vdecide_r vdecide_b VDD      VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMvpb
-
-Cw_vdecide_b vdecide_b VSS 2f $ wire estimate
-Cw_vdecide_r vdecide_r VSS 2f $ wire estimate
-
-* reset to VDD
-XMvrb vdecide_b eval VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMvrr vdecide_r eval VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMvsb vsense_b  eval VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMvsr vsense_r  eval VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+* NMOS pair, because both inputs sit near 1.0 V.
+XMvt  vtail   nbias       VSS   VSS sky130_fd_pr__nfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ twice the bias
+XMvb  va      vb_div      vtail VSS sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ small, its gate loads the divider
+XMvr  vc      VREF        vtail VSS sky130_fd_pr__nfet_01v8 w=2  l=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ matches XMvb
+XMvma va      va          VDD   VDD sky130_fd_pr__pfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ mirror
+XMvmb vc      va          VDD   VDD sky130_fd_pr__pfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ matches XMvma
+* second stage, vo low for 5/12 VBAT above VREF
+XMvs  vo      vc          VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ gain stage
+XMvl  vo      pbias       VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=2 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ bias load
 
 * output latch
-* Two NAND gates. A falling vdecide_b (5/12 VBAT above VREF) sets VBGOOD. Both
-* decide nodes dip to about 1 V before the latch regenerates, so the pull-ups
-* are long and keep the gate threshold well below that.
-XMgp1 VBGOOD    vdecide_b VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 0.6 V
-XMgp2 VBGOOD    vb_low    VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 0.6 V
-XMgn1 VBGOOD    vdecide_b vg_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMgn2 vg_stack  vb_low    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-
-Cw_vbgood VBGOOD VSS 2f $ wire estimate
-Cw_vb_low vb_low VSS 2f $ wire estimate
-
-XMbp1 vb_low    vdecide_r VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 0.6 V
-XMbp2 vb_low    VBGOOD    VDD      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, sets the input threshold near 0.6 V
-XMbn1 vb_low    vdecide_r vb_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMbn2 vb_stack  VBGOOD    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMvt1 vn      pass        vo    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMvt2 vn      hold        vo    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMvi1 VBGOOD  vn          VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one kit buffer
+XMvi2 VBGOOD  vn          VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one kit buffer
+XMvi3 vq      VBGOOD      VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback inverter
+XMvi4 vq      VBGOOD      VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback inverter
+XMvh1 vn      hold        vq    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold
+XMvh2 vn      pass        vq    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold
 
 .ends alt3lvl_fccomp

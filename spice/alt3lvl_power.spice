@@ -14,6 +14,6 @@ Xls1 VDD VSS r1   TOP  BOT f1    f1b    alt3lvl_lvlshift
 Xls2 VDD VSS r2   TOP  BOT f2    f2b    alt3lvl_lvlshift
 Xlsp VDD VSS PREC VBAT VSS pre_h pre_hb alt3lvl_lvlshift
 
-Xpre VBAT VSS TOP pre_hb PREC alt3lvl_precharge
+Xpre VBAT VSS TOP pre_hb pre_h alt3lvl_precharge
 
 .ends alt3lvl_power

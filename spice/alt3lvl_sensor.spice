@@ -80,16 +80,19 @@ XMG3  SIGN  out3  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15
 XMG4  SIGN  waitb VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ NOR pull-down
 XMG5  signb SIGN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ inverter
 XMG6  signb SIGN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ inverter
+XMG7  signd signb VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ inverter, arms only after signb has fallen
+XMG8  signd signb VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ inverter
 
 * ----------------------------------------------------------------------------
 * Arm latch
 * ----------------------------------------------------------------------------
-* arm = EN and (SIGN or arm)
+* arm = EN and (signd or arm). The arm is taken from signd, after signb, so
+* the zero set path (arm and signb) is already blocked when the arm sets.
 XMA1  armb  EN    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ reset
-XMA2  armb  SIGN  xa1  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ series pull-up
+XMA2  armb  signd xa1  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ series pull-up
 XMA3  xa1   arm   VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ series pull-up
 XMA4  armb  EN    xa2  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ series pull-down
-XMA5  xa2   SIGN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ set
+XMA5  xa2   signd VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ set
 XMA6  xa2   arm   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ hold
 XMA7  arm   armb  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ inverter
 XMA8  arm   armb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ inverter
