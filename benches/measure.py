@@ -280,8 +280,8 @@ def supplies(waves):
     return [(vector(waves, "v(vbat)"), vector(waves, "i(vibat)")), (vector(waves, "v(vdd)"), vector(waves, "i(vidd)"))]
 
 
-def residual_currents(waves):
-    """Coil current at each zero-current turn-off of M2, in A.
+def residual_currents(waves, start, stop):
+    """Coil current at each zero-current turn-off of M2 from start to stop, in A.
 
     That turn-off is the fall of M2's gate while BOT is near ground (the end of
     the zero state); the end of S2 has BOT near VBAT/2.
@@ -291,7 +291,7 @@ def residual_currents(waves):
     drive = vector(waves, "v(xdut.xpwr.g2)") - bot
     level = 0.5 * float(np.median(flying_voltage(waves)))
     found = []
-    for instant in falling_crossings(time, drive, level):
+    for instant in within_window(falling_crossings(time, drive, level), start, stop):
         if value_at(time, bot, instant) < 0.2:
             found.append(value_at(time, vector(waves, "i(l1)"), instant))
     return np.array(found)
@@ -314,7 +314,7 @@ def steady(waves, options):
     vout = vector(waves, "v(vout)")
     load = [(vout, vector(waves, "i(viload)"))]
     stress, _ = switch_stress(power_stage(waves), time, start, stop)
-    residual = residual_currents(waves)
+    residual = residual_currents(waves, start, stop)
     pulse_starts = within_window(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9), start, stop)
     s2_starts = within_window(falling_crossings(time, vector(waves, "v(xdut.xpwr.g3)"), 0.9), start, stop)
     figures = {
