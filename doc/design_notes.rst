@@ -93,7 +93,12 @@ body diodes. The arm latch was set by SIGN through one gate, while the zero
 set path waited for signb, the inverse of SIGN, to fall. While SIGN rose
 slowly, arm was set and signb was still high. The arm is now taken from a
 second inversion of signb, so the set path is already blocked when the arm
-sets.
+sets. Some soft-start pulses still ended early after that change. There a
+single 2 ns simulator step carried SIGN from 0.4 V to the rail, and ZERO came
+out set while arm was still low, which the gates cannot do. The latch nodes
+held only a few femtofarads, below the charge tolerance of the step control.
+About 35 fF of MIM on armb and zerob made every pulse of the same 11 us run
+end at the zero crossing, with at most 1.5 mA left.
 
 9 One wrong VBAT-good reading restarted the converter
 =====================================================

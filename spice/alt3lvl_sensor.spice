@@ -112,4 +112,13 @@ XMZ8  xz2   ZERO  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15
 XMZ9  ZERO  zerob VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ drives the M2 and damper gates and a buffer
 XMZ10 ZERO  zerob VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ drives the M2 and damper gates and a buffer
 
+* Latch node capacitors
+* The arm and zero latches are held by minimum gates. Without some charge on
+* their inner nodes, a long simulator step over the sign edge could land on
+* the wrong state of the latch, and ZERO then rose with 13 mA still in the
+* coil. Real capacitance on armb and zerob makes every such flip visible to
+* the step control; it adds about 0.3 ns to the turn-off.
+XCab  armb  VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF
+XCzb  zerob VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF
+
 .ends alt3lvl_sensor
