@@ -11,14 +11,18 @@ module alt3lvl_seq_cosim (
 );
 
 `ifdef SETTLED
-  // Benches that start from a settled state (.ic) shorten the precharge count.
+  // Benches that start from a settled state (.ic) shorten the precharge count
+  // and leave soft start after its first pulse.
   localparam int PRECHARGE_CYCLES = 2;
+  localparam int SOFT_PULSES      = 1;
 `else
   localparam int PRECHARGE_CYCLES = 500;
+  localparam int SOFT_PULSES      = 64;
 `endif
 
   alt3lvl_seq #(
-      .PRECHARGE_CYCLES(PRECHARGE_CYCLES)
+      .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
+      .SOFT_PULSES     (SOFT_PULSES)
   ) sequencer (
       .clk       (in_bits[7]),
       .rst_n     (in_bits[6]),
