@@ -10,6 +10,7 @@ prints the figures as `name = value` lines for the sign-off tool.
 
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -303,6 +304,17 @@ def within_window(instants, start, stop):
     return instants[(instants >= start) & (instants <= stop)]
 
 
+def analysis_seconds(path):
+    """The analysis time that ngspice's rusage printed into a run log, in s."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such run log")
+    found = re.findall(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", path.read_text(errors="replace"), re.M)
+    if not found:
+        raise WaveformError(f"{path}: no analysis time in the log")
+    return float(found[-1])
+
+
 def report(figures, out=sys.stdout):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
@@ -390,6 +402,7 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=None, help="settling band, % of the nominal output")
     parser.add_argument("--ramp", type=float, default=None, help="start of the battery ramp, s")
     parser.add_argument("--after", type=float, default=None, help="check time after the ramp starts, s")
+    parser.add_argument("--log", default=None, help="run log holding the analysis time")
     options = parser.parse_args(argv)
 
     needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout"],
@@ -403,6 +416,8 @@ def main(argv=None):
 
     try:
         figures = BENCHES[options.bench](read_raw(options.raw), options)
+        if options.log is not None:
+            figures["analysis_s"] = analysis_seconds(options.log)
     except WaveformError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -13,11 +13,13 @@ Vbat  bat     0 pwl(0 0 1m 0 {1m + vbat/11e3} {vbat})
 Vrst  rst_src 0 pwl(0 0 1u 0 1.002u {vdd})
 Iload load    0 0
 
-.tran 10n 1.6m 0 10n
+* No pulse runs in this window, so the step may grow to 100 ns.
+.tran 100n 1.6m 0 100n
 
 .control
 run
 write precharge.raw v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1) v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+rusage time
 .endc
 
 .end

@@ -194,3 +194,18 @@ def test_settling_outside_at_the_end_is_nan():
 def test_window_keeps_both_ends():
     kept = measure.within_window([1.0, 2.0, 3.0, 4.0], 2.0, 3.0)
     assert list(kept) == [2.0, 3.0]
+
+
+def test_analysis_time_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 301.25\n")
+    assert measure.analysis_seconds(log) == 301.25
+
+
+def test_analysis_time_missing_raises(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("no such line\n")
+    with pytest.raises(measure.WaveformError):
+        measure.analysis_seconds(log)
+    with pytest.raises(measure.WaveformError):
+        measure.analysis_seconds(tmp_path / "none.log")
