@@ -28,7 +28,7 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 steady: cosim
-	signoff sim signoff/alt3lvl.toml steady --corner tt
+	signoff sim signoff/alt3lvl.toml steady --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

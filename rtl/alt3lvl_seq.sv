@@ -176,7 +176,7 @@ module alt3lvl_seq #(
   assign g1         = on_time && !state.half_s2;
   assign g2         = (on_time && state.half_s2) || zero_state;
   assign g3         = !(on_time && state.half_s2);
-  assign damp       = running && stage_idle;
+  assign damp       = stage_idle;
   assign pre_en     = !running;
   assign soft_start = state.mode == SOFT;
   assign sns_en     = running && state.pulse && ton_seen;

@@ -22,7 +22,7 @@ Xbuf_zero    zero    VSS VSS VDD VDD zero_b    sky130_fd_sc_hd__buf_2
 
 Aadc [clk_b rst_b reglow_b fchigh_b vbgood_b sign_b tondone_b zero_b]
 + [d_clk d_rst d_reglow d_fchigh d_vbgood d_sign d_tondone d_zero] seq_in
-.model seq_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+.model seq_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n)
 
 * ----------------------------------------------------------------------------
 * Sequencer

@@ -44,7 +44,7 @@ RESULTS_TABLE
 ## 3 Use
 
 The tools below must be installed: ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog 13, Python 3 with numpy, scipy and pytest, the sky130A PDK under
+Verilog 13, Python 3 with numpy and pytest, the sky130A PDK under
 $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
@@ -54,13 +54,13 @@ efficiency (eff_pct), the mean output (vout_mean_v) and the flying-capacitor
 error (vfly_err_pct):
 
 ```
-python3 -m pip install numpy scipy pytest && make steady
+python3 -m pip install numpy pytest && make steady
 ```
 
 The tests of the measurement code:
 
 ```
-python3 -m pip install numpy scipy pytest && make test
+python3 -m pip install numpy pytest && make test
 ```
 
 CI (`.ci/run`) installs its packages, builds the sequencer, runs the tests and
