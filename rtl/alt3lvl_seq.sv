@@ -44,9 +44,10 @@ module alt3lvl_seq #(
     logic       sign;
     logic       pre_strobe;
     logic       bad;
+    logic       ton_cut;
   } state_t;
 
-  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0};
+  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
 
   state_t state, state_rise, state_fall;
   logic   ton_seen, pos_seen, zero_seen;
@@ -110,8 +111,15 @@ module alt3lvl_seq #(
       end
     end
 
+    // The longest on-time is shorter than a half period, so an on-time still
+    // running at the next edge has lost its end and is cut there.
+    if (now.pulse && !ton_seen && !now.ton_cut) begin
+      next.ton_cut = 1'b1;
+      return next;
+    end
+
     // A zero state with no positive current by this edge ends here and keeps the sign.
-    timed_out = now.pulse && ton_seen && !pos_seen && !zero_seen;
+    timed_out = now.pulse && (ton_seen || now.ton_cut) && !pos_seen && !zero_seen;
     if (now.pulse && !zero_seen) begin
       if (timed_out) begin
         next.pulse   = 1'b0;
@@ -130,6 +138,7 @@ module alt3lvl_seq #(
       next.decided = 1'b0;
       if (reg_low) begin
         next.pulse   = 1'b1;
+        next.ton_cut = 1'b0;
         next.half_s2 = fc_high ^ next.sign;
 
         // Soft start also ends after a fixed number of pulses, because a load
@@ -168,8 +177,8 @@ module alt3lvl_seq #(
   logic running, on_time, zero_state, stage_idle;
 
   assign running    = state.mode != PRECHARGE;
-  assign on_time    = running && state.pulse && !ton_seen;
-  assign zero_state = running && state.pulse && ton_seen && !zero_seen;
+  assign on_time    = running && state.pulse && !ton_seen && !state.ton_cut;
+  assign zero_state = running && state.pulse && (ton_seen || state.ton_cut) && !zero_seen;
   assign stage_idle = !state.pulse || zero_seen;
 
   assign g0         = on_time && state.half_s2;
@@ -179,7 +188,7 @@ module alt3lvl_seq #(
   assign damp       = stage_idle;
   assign pre_en     = !running;
   assign soft_start = state.mode == SOFT;
-  assign sns_en     = running && state.pulse && ton_seen;
+  assign sns_en     = running && state.pulse && (ton_seen || state.ton_cut);
   assign ton_start  = running && state.pulse;
   assign reg_strobe = running && state.decided;
   assign fc_strobe  = running ? state.decided && reg_low : state.pre_strobe;

@@ -75,8 +75,8 @@ XMzv  vb_div      strobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * high. Their outputs settle to a logic level before eval rises, so the output
 * latches take a level, not a race between two balanced nodes.
 XMb1  pbias   pbias   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode
-XMb2  pbias   STROBE  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 uA while sampling
-XMb3  pbias   eval    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias until eval falls after STROBE
+XMb2  pbias   STROBE  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 8 uA while sampling; the l=20 bin fails the model check at ss
+XMb3  pbias   eval    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the bias until eval falls after STROBE
 XMb4  nbias   pbias   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy for the nfet tail
 XMb5  nbias   nbias   VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail diode
 

@@ -50,8 +50,9 @@ SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
 The main job runs the steady bench at the typical corner and prints the
-efficiency (eff_pct), the mean output (vout_mean_v) and the flying-capacitor
-error (vfly_err_pct):
+efficiency (eff_pct), the mean output (vout_mean_v), the mean flying-capacitor
+voltage (vfly_mean_v) and its largest error from VBAT/2 (vfly_err_pct), at
+2.5 V and 3.3 V:
 
 ```
 python3 -m pip install numpy pytest && make steady
