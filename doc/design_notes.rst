@@ -117,3 +117,35 @@ battery domain. At 3.3 V the lower leg dropped 0.55 V and the upper 0.37 V,
 so TOP sat about 4 % above VBAT/2 and the divider resistance was about
 380 ohm. Both switches are now driven from the level shifter in the battery
 domain, and widened, and the resistors shortened to about 530 ohm.
+
+11 A long-channel bias device broke the slow corner
+===================================================
+
+Every whole-converter run at ss_cold and ss_hot stopped at the first clock
+edge with a time step too small. Run alone, the deck showed the cause: the
+kit's bin for an nfet_01v8 of w = 0.42 um and l = 20 um has a negative Pclm at
+the ss corner, and BSIM4 rejects it. The fccomp bias devices now use l = 8 um,
+which every corner accepts.
+
+12 A lost on-time end held S2 for good
+======================================
+
+In one steady run at 2.5 V the converter entered S2 at 28 us and stayed there
+for the rest of the run, with M0 and M2 on and VOUT sinking to 0.92 V, because
+the on-time end (ton_done) of that pulse never reached the sequencer. The
+longest on-time, about 400 ns at 2.5 V and the slow corners, is shorter than
+the 500 ns between clock edges, so the sequencer now cuts an on-time that is
+still running at the next edge and goes on to the zero state. The cause of the
+missing ton_done is not found yet.
+
+13 The idle benches cost most of the CPU time
+=============================================
+
+The precharge bench takes about 32 minutes on one core (tt, 3.3 V, scratch
+run of 0.15 ms scaled to 1.6 ms), against 10 minutes allowed. About 95 % of
+its time points sit around the clock edges: each edge passes through the
+kit buffers, the bridges, the sequencer outputs and the fccomp strobe chain,
+and each costs about 90 points. Keeping the damper on in PRECHARGE removed the
+ringing of LX and halved the points, and the bridges' own 1 ns input delay
+replaced 10 ps. The precharge and startup benches still exceed their time
+limit and are stopped by it.

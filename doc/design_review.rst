@@ -170,3 +170,55 @@ covers it now.
        the next edge, which the 450 ns self-timed fccomp does not allow.
      - vout_step at ff_cold and 2.5 V; open item pulse_rate in
        signoff/pending.
+
+3 Results of the first cut
+==========================
+
+The findings were checked on the schematic with the benches named in
+section 1, run with `signoff sim` on the committed design. The results are
+given in the table below, and CI repeats the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - No.
+     - Result
+   * - R1
+     - The sensor bench (turnoff) gives 11.4 ns from the current zero to M2
+       off and -2.4 mA left at tt, 3.3 V. At the slow corners the delay is
+       24 ns to 33 ns and the residue -5 mA to -7 mA (scratch runs of the
+       same bench), and vsw_steady misses there. Open.
+   * - R2
+     - The on-time bench gives 306 ns and 227 ns at tt for 2.5 V and 3.3 V,
+       +25 % to +29 % at the slow corners and -22 % to -24 % at ff_cold.
+       vfly_steady is met at tt and ss_hot, and missed at ss_cold.
+   * - R3
+     - sensor_sign is met at every corner (worst 1.49 mA at ff_cold).
+       sensor_sign_mismatch misses in 1 of 30 samples (5.01 mA). Open.
+   * - R4
+     - Soft start and fresh decisions are built. startup_settle and
+       startup_vsw are not measured, because the start-up run exceeds its
+       time limit. Open.
+   * - R5
+     - VBAT-good and the 500-cycle count are built. precharge_vfly and
+       precharge_vsw are not measured (time limit). Open.
+   * - R6
+     - The regcomp bench gives a VREF kick of 0.73 mV at tt, with 200 kohm and
+       2 pF filters on both inputs in addition to the 2 pF on the VREF pin.
+       function_tt is met at both battery voltages.
+   * - R7
+     - vout_mismatch is met (worst 2.33 %, 5 samples at tt, 3.3 V). The
+       regcomp offset alone is 2.45 mV sigma in 10 scratch samples, above
+       the 5 mV (3 sigma) budget. Open.
+   * - R8
+     - The fccomp bench gives -0.12 % at tt, 3.3 V. The first comparator
+       could not decide at ss_cold and 3.3 V; its input pair is now of
+       low-threshold pfets.
+   * - R9
+     - Built in the sequencer; the reference-model testbench is not written.
+   * - R10
+     - The CPU time of each long run is in the README. The precharge and
+       startup runs exceed their budget.
+   * - R11
+     - efficiency at ss_hot and 2.5 V is 88.9 % (steady, schematic).
