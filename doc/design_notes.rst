@@ -149,3 +149,12 @@ and each costs about 90 points. Keeping the damper on in PRECHARGE removed the
 ringing of LX and halved the points, and the bridges' own 1 ns input delay
 replaced 10 ps. The precharge and startup benches still exceed their time
 limit and are stopped by it.
+
+14 The flying-capacitor comparison ran out of headroom at ss_cold
+================================================================
+
+At ss_cold and 3.3 V the steady bench gave VOUT 0.81 V and VFLY 2.35 V, with
+every pulse in S2. The TOP/2 and VBAT/4 taps sit at 0.83 V there, and a pfet
+input pair at 0 C with VDD at 1.71 V left its tail device no headroom, so
+FCHIGH never rose. The input pair is now of pfet_01v8_lvt devices. The same
+run then gives VOUT 1.010 V and VFLY 2.6 % from VBAT/2.
