@@ -192,7 +192,9 @@ given in the table below, and CI repeats the same runs.
    * - R2
      - The on-time bench gives 306 ns and 227 ns at tt for 2.5 V and 3.3 V,
        +25 % to +29 % at the slow corners and -22 % to -24 % at ff_cold.
-       vfly_steady is met at tt and ss_hot, and missed at ss_cold.
+       In CI, vfly_steady is met at tt, at ss_hot 3.3 V and at ss_cold
+       3.3 V, and missed at 2.5 V at ss_cold (10.25 %), ff_cold and ss_hot.
+       Open.
    * - R3
      - sensor_sign is met at every corner (worst 1.49 mA at ff_cold).
        sensor_sign_mismatch misses in 1 of 30 samples (5.01 mA). Open.
@@ -208,17 +210,18 @@ given in the table below, and CI repeats the same runs.
        2 pF filters on both inputs in addition to the 2 pF on the VREF pin.
        function_tt is met at both battery voltages.
    * - R7
-     - vout_mismatch is met (worst 2.33 %, 5 samples at tt, 3.3 V). The
-       regcomp offset alone is 2.45 mV sigma in 10 scratch samples, above
-       the 5 mV (3 sigma) budget. Open.
+     - vout_mismatch misses in 1 of 5 samples in CI (7.42 %, with a late
+       zero-current turn-off in that run); the other four give 1.07 % to
+       2.23 %. The regcomp offset alone is 2.45 mV sigma in 10 scratch
+       samples, above the 5 mV (3 sigma) budget. Open.
    * - R8
      - The fccomp bench gives -0.12 % at tt, 3.3 V. The first comparator
        could not decide at ss_cold and 3.3 V; its input pair is now of
-       low-threshold pfets.
+       low-threshold pfets, and function is met there in CI (1.010 V).
    * - R9
      - Built in the sequencer; the reference-model testbench is not written.
    * - R10
      - The CPU time of each long run is in the README. The precharge and
        startup runs exceed their budget.
    * - R11
-     - efficiency at ss_hot and 2.5 V is 88.9 % (steady, schematic).
+     - efficiency at ss_hot and 2.5 V is 89.4 % in CI (steady, schematic).

@@ -39,54 +39,49 @@ block output passes a kit buffer before its adc_bridge.
 
 ## 2 Results
 
-The figures below come from ngspice simulations of the schematic (no layout
-is drawn yet), with the SystemVerilog sequencer co-simulated through d_cosim.
-Each names its run: "sim" is `signoff sim signoff/alt3lvl.toml BENCH` at the
-corner and battery voltage given, run on the design as committed here; the
-same decks and seeds run in CI (`signoff run`), whose table is printed at the
-end of the CI log and is the record.
+The figures below come from the `signoff run signoff/alt3lvl.toml` of the CI
+run on this design, made in ngspice on the schematic (no layout is drawn
+yet), with the SystemVerilog sequencer co-simulated through d_cosim. The CI
+log prints the full table.
 
-| Row | Corner, VBAT | Figure | Limit | Run |
+| Row | Corner, VBAT | Figure | Limit | Status |
 |---|---|---|---|---|
-| function_tt | tt, 2.5 V | VOUT mean 1.0011 V | 0.97 to 1.03 V | sim steady |
-| function_tt | tt, 3.3 V | VOUT mean 1.0028 V | 0.97 to 1.03 V | sim steady |
-| efficiency | tt, 2.5 V / 3.3 V | 86.4 % / 90.3 % | at least 78 % | sim steady |
-| vout_steady | tt, 2.5 V / 3.3 V | 1.21 % / 1.43 % | at most 3 % | sim steady |
-| vfly_steady | tt, 2.5 V / 3.3 V | 1.99 % / 2.28 % | at most 5 % | sim steady |
-| vsw_steady | tt, 2.5 V / 3.3 V | 1.84 V / 1.84 V | at most 1.98 V | sim steady |
-| RSS states used | tt, 2.5 V / 3.3 V | S1 16, S2 21 / S1 9, S2 9 pulses in 100 us | both in use | sim steady |
-| vout_mismatch | tt, 3.3 V, 5 seeds | worst 2.33 % | at most 3 % | sim steady |
-| vfly_mismatch | tt, 3.3 V, 5 seeds | worst 2.85 % | at most 5 % | sim steady |
-| vout_step | tt, 2.5 V / 3.3 V | 1.19 % / 1.89 % | at most 3 % | sim loadstep |
-| vfly_step | tt, 2.5 V / 3.3 V | 2.29 % / 2.57 % | at most 5 % | sim loadstep |
-| vsw_step | tt, 2.5 V / 3.3 V | 1.84 V / 1.85 V | at most 1.98 V | sim loadstep |
-| quiescent | tt, 3.0 V | 0.93 uW | at most 6 uW | sim quiescent |
-| sensor_sign | all four corners | worst 1.49 mA (ff_cold) | at most 5 mA | sim sensor |
-| sensor_sign_mismatch | tt, 30 seeds | worst 5.01 mA, 1 of 30 over | at most 5 mA | sim sensor |
+| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0011 V / 1.0028 V | 0.97 V to 1.03 V | met |
+| function | all corners | 0.988 V to 1.010 V | 0.97 V to 1.03 V | met |
+| efficiency | tt, 2.5 V / 3.3 V | 86.4 % / 90.3 % | at least 78 % | met at tt |
+| efficiency | worst, ff_cold 2.5 V | 67.3 % | at least 78 % | missed |
+| vout_steady | tt, 2.5 V / 3.3 V | 1.21 % / 1.43 % | at most 3 % | met at tt |
+| vfly_steady | tt, 2.5 V / 3.3 V | 1.99 % / 2.28 % | at most 5 % | met at tt |
+| vsw_steady | tt, 2.5 V / 3.3 V | 1.84 V / 1.84 V | at most 1.98 V | met at tt |
+| vout_mismatch | tt, 3.3 V, 5 samples | 1.07 % to 7.42 % | at most 3 % | missed in 1 |
+| vfly_mismatch | tt, 3.3 V, 5 samples | 2.15 % to 4.53 % | at most 5 % | met |
+| vout_step | tt, 3.3 V / worst tt 2.5 V | 1.92 % / 8.68 % | at most 3 % | missed |
+| quiescent | tt, 3.0 V | 0.93 uW | at most 6 uW | met |
+| sensor_sign | all corners | 1.05 mA to 1.49 mA | at most 5 mA | met |
+| sensor_sign_mismatch | tt, 30 samples | 0.07 mA to 5.01 mA | at most 5 mA | missed in 1 |
+| precharge, startup rows | all corners | no figure, run stopped at 10 min | | open |
 
-The steady figures at tt are from the design as committed. The loadstep,
-quiescent, sensor and mismatch figures were run before the last two changes
-(the cut of a lost on-time and the low-threshold fccomp input pair), and CI
-runs them again. The slow corners and ff_cold at 2.5 V do not meet every row
-yet, and the precharge and startup benches stop at their time limit.
-signoff/pending lists every row still open, with its best figure and reason.
+Both half states are used at tt: in the steady window (50 us to 150 us)
+the run at 2.5 V has 16 S1 and 21 S2 pulses, the run at 3.3 V 9 of each
+(`signoff sim`, same deck). The rows still missed, with their worst figure
+and reason, are listed in signoff/pending.
 
-CPU time of the long runs (ngspice analysis time printed by each run as
-analysis_s, one core, with other runs sharing the machine):
+CPU time of the long runs, as the ngspice analysis time that each run prints
+(analysis_s), in the CI run with eight runs sharing eight cores:
 
 | Bench | Window | Analysis time | Budget |
 |---|---|---|---|
-| steady | 150 us | 324 s to 770 s | 6 min |
-| loadstep | 200 us | 405 s to 947 s | 6 min |
-| quiescent | 200 us | 612 s | 6 min |
-| precharge | 1.6 ms | about 32 min (scaled from 0.15 ms) | 6 min |
-| startup | 1.3 ms | over 20 min, stopped | 10 min |
+| steady | 150 us | 277 s to 630 s | 6 min |
+| loadstep | 200 us | 300 s to 608 s | 6 min |
+| quiescent | 200 us | 283 s | 6 min |
+| precharge | 1.6 ms | stopped at 10 min (about 32 min in a scratch estimate) | 6 min |
+| startup | 1.3 ms | stopped at 10 min | 10 min |
 
-Every long run but the fastest steady runs exceeds its budget, and the
-precharge and startup runs are stopped at 10 minutes, so their rows print no
-figure. The cost sits at the clock edges, where the kit buffers, bridges and
-strobe chains switch (doc/design_notes.rst, note 13).
-
+Some steady and loadstep runs exceed 6 minutes (up to 630 s), and the
+precharge and startup runs do not finish within their limit. The whole CI run
+took 2755 s on eight cores. The cost sits at
+the clock edges, where the kit buffers, bridges and strobe chains switch
+(doc/design_notes.rst, note 13).
 
 ## 3 Use
 
