@@ -158,3 +158,27 @@ every pulse in S2. The TOP/2 and VBAT/4 taps sit at 0.83 V there, and a pfet
 input pair at 0 C with VDD at 1.71 V left its tail device no headroom, so
 FCHIGH never rose. The input pair is now of pfet_01v8_lvt devices. The same
 run then gives VOUT 1.010 V and VFLY 2.6 % from VBAT/2.
+
+15 The regulation comparator kicked its reference
+=================================================
+
+The first regcomp, a StrongARM with a 16 um2 input pair on the 2 pF VREF pin,
+pulled VREF down by 22 mV at every strobe and decided inside that kick. Its
+sense nodes also rose to 2.75 V at each strobe, from the channel charge of
+the input pair, and in the regcomp bench (tt, schematic) the output never
+flipped back. Both inputs now pass identical 200 kohm and 2 pF filters, so
+the kick is common mode at the decision and reaches the VREF pin only through
+200 kohm, and the tail now turns on over about 1 ns before the reset devices
+release. The regcomp bench then gives a kick of 0.73 mV, an offset of
+0.25 mV and 0.36 pJ per decision at tt. Overshoots of 1.98 V to 2.11 V for
+under 0.5 ns remain on its inner nodes (scratch run at ff_cold).
+
+16 The damper was too weak above VOUT
+=====================================
+
+In the turnoff bench (tt and the slow corners, schematic) LX rose to 1.5 V
+to 2.0 V with only 2 mA to 7 mA left in the coil, about 250 ohm, against the
+100 ohm needed to keep LX within VOUT + 0.3 V. Above VOUT the damper nfet has
+no overdrive, and the pfet, with its well at VDD, loses about 0.5 V of drive
+to body effect. The pfet is now 60 um and the nfet 20 um, and the turnoff
+bench gives LX at most 1.35 V with -2.4 mA left (tt, 3.3 V).
