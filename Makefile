@@ -12,7 +12,7 @@ PYTHON  ?= python3
 
 all: cosim
 
-cosim: $(COSIM)/alt3lvl_seq.vvp $(COSIM)/alt3lvl_seq_settled.vvp
+cosim: $(COSIM)/alt3lvl_seq.vvp $(COSIM)/alt3lvl_seq_settled.vvp $(COSIM)/alt3lvl_seq_precharged.vvp
 
 $(COSIM)/alt3lvl_seq.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
@@ -20,6 +20,10 @@ $(COSIM)/alt3lvl_seq.vvp: $(RTL) | $(COSIM)
 # Benches that start from a settled state (.ic) load this build.
 $(COSIM)/alt3lvl_seq_settled.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -DSETTLED -o $@ $(RTL)
+
+# The start-up benches begin at the end of precharge and load this build.
+$(COSIM)/alt3lvl_seq_precharged.vvp: $(RTL) | $(COSIM)
+	$(IVERILOG) -g2012 -DPRECHARGED -o $@ $(RTL)
 
 $(COSIM):
 	mkdir -p $@

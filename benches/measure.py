@@ -255,10 +255,13 @@ def settling_time(time, wave, target, tolerance, start):
 # Benches
 # ----------------------------------------------------------------------------
 
-def power_stage(waves):
-    """The terminal waveforms of M0 to M3 (body terminals included)."""
+def power_stage(waves, stage):
+    """The terminal waveforms of M0 to M3 (body terminals included).
+
+    stage is the instance path of alt3lvl_power, such as xdut.xpwr.
+    """
     vbat, top, bot, lx = (vector(waves, name) for name in ("v(vbat)", "v(top)", "v(bot)", "v(lx)"))
-    gates = [vector(waves, f"v(xdut.xpwr.g{index})") for index in range(4)]
+    gates = [vector(waves, f"v({stage}.g{index})") for index in range(4)]
     ground = np.zeros_like(vbat)
     return {
         "M0": [vbat, top, gates[0]],
@@ -281,7 +284,7 @@ def supplies(waves):
     return [(vector(waves, "v(vbat)"), vector(waves, "i(vibat)")), (vector(waves, "v(vdd)"), vector(waves, "i(vidd)"))]
 
 
-def residual_currents(waves, start, stop):
+def residual_currents(waves, stage, start, stop):
     """Coil current at each zero-current turn-off of M2 from start to stop, in A.
 
     That turn-off is the fall of M2's gate while BOT is near ground (the end of
@@ -289,7 +292,7 @@ def residual_currents(waves, start, stop):
     """
     time = vector(waves, "time")
     bot = vector(waves, "v(bot)")
-    drive = vector(waves, "v(xdut.xpwr.g2)") - bot
+    drive = vector(waves, f"v({stage}.g2)") - bot
     level = 0.5 * float(np.median(flying_voltage(waves)))
     found = []
     for instant in within_window(falling_crossings(time, drive, level), start, stop):
@@ -315,9 +318,10 @@ def analysis_seconds(path):
     return float(found[-1])
 
 
-def report(figures, out=sys.stdout):
+def report(figures, out=None):
+    # sys.stdout is looked up at each call, so a redirected stream is honoured.
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=out)
+        print(f"{name} = {value:.6g}", file=out or sys.stdout)
 
 
 def steady(waves, options):
@@ -325,10 +329,10 @@ def steady(waves, options):
     start, stop = whole_periods(time, options.start, options.period)
     vout = vector(waves, "v(vout)")
     load = [(vout, vector(waves, "i(viload)"))]
-    stress, _ = switch_stress(power_stage(waves), time, start, stop)
-    residual = residual_currents(waves, start, stop)
+    stress, _ = switch_stress(power_stage(waves, options.stage), time, start, stop)
+    residual = residual_currents(waves, options.stage, start, stop)
     pulse_starts = within_window(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9), start, stop)
-    s2_starts = within_window(falling_crossings(time, vector(waves, "v(xdut.xpwr.g3)"), 0.9), start, stop)
+    s2_starts = within_window(falling_crossings(time, vector(waves, f"v({options.stage}.g3)"), 0.9), start, stop)
     figures = {
         "vout_mean_v": mean(time, vout, start, stop),
         "eff_pct": efficiency_pct(time, supplies(waves), load, storage(waves, options), start, stop),
@@ -348,7 +352,7 @@ def steady(waves, options):
 def loadstep(waves, options):
     time = vector(waves, "time")
     start, stop = options.start, time[-1]
-    stress, _ = switch_stress(power_stage(waves), time, start, stop)
+    stress, _ = switch_stress(power_stage(waves, options.stage), time, start, stop)
     return {
         "vout_err_pct": worst_error_pct(time, vector(waves, "v(vout)"), options.vout, start, stop),
         "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
@@ -362,7 +366,7 @@ def startup(waves, options):
     if not len(pulses):
         raise WaveformError("the converter never started a pulse")
     settle = settling_time(time, vector(waves, "v(vout)"), options.vout, options.vout * options.band / 100, pulses[0])
-    stress, _ = switch_stress(power_stage(waves), time, time[0], time[-1])
+    stress, _ = switch_stress(power_stage(waves, options.stage), time, time[0], time[-1])
     return {"first_pulse_us": pulses[0] * 1e6, "settle_us": settle * 1e6, "vsw_max_v": stress}
 
 
@@ -373,9 +377,8 @@ def precharge(waves, options):
         raise WaveformError(f"the run ends at {time[-1]:.3g} s, before the check at {instant:.3g} s")
     vfly = value_at(time, flying_voltage(waves), instant)
     half = value_at(time, vector(waves, "v(vbat)"), instant) / 2
-    stress, _ = switch_stress(power_stage(waves), time, time[0], time[-1])
-    return {"vfly_err_pct": abs(vfly - half) / half * 100.0, "vsw_max_v": stress,
-            "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)))}
+    stress, _ = switch_stress(power_stage(waves, options.stage), time, time[0], time[-1])
+    return {"vfly_err_pct": abs(vfly - half) / half * 100.0, "vsw_max_v": stress}
 
 
 def quiescent(waves, options):
@@ -402,13 +405,14 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=None, help="settling band, % of the nominal output")
     parser.add_argument("--ramp", type=float, default=None, help="start of the battery ramp, s")
     parser.add_argument("--after", type=float, default=None, help="check time after the ramp starts, s")
+    parser.add_argument("--stage", default=None, help="instance path of the power stage, such as xdut.xpwr")
     parser.add_argument("--log", default=None, help="run log holding the analysis time")
     options = parser.parse_args(argv)
 
-    needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout"],
-              "loadstep": ["start", "vout"],
-              "startup": ["vout", "band"],
-              "precharge": ["ramp", "after"],
+    needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout", "stage"],
+              "loadstep": ["start", "vout", "stage"],
+              "startup": ["vout", "band", "stage"],
+              "precharge": ["ramp", "after", "stage"],
               "quiescent": ["cout", "cfly", "coil", "period", "start"]}[options.bench]
     missing = [name for name in needed if getattr(options, name) is None]
     if missing:

@@ -182,3 +182,43 @@ to 2.0 V with only 2 mA to 7 mA left in the coil, about 250 ohm, against the
 no overdrive, and the pfet, with its well at VDD, loses about 0.5 V of drive
 to body effect. The pfet is now 60 um and the nfet 20 um, and the turnoff
 bench gives LX at most 1.35 V with -2.4 mA left (tt, 3.3 V).
+
+17 The precharge and start-up runs never finished
+=================================================
+
+Both benches ran the whole converter with the sequencer from the battery
+ramp, so 0.7 ms of PRECHARGE passed at the 10 ns step that the co-simulation
+needs, with every clock edge costing about 90 points (note 13). Neither run
+finished within its limit. In PRECHARGE the sequencer commands are static
+(M3, the damper and the precharge legs on, everything else off), so the
+precharge bench now holds alt3lvl_power in that state through kit buffers
+from real sources, with no clock and no co-simulation, and its step may grow
+to 1 us. The start-up bench begins where precharge ends, with the flying
+capacitor 5 % above VBAT/2 and the output empty, and loads a sequencer build
+(PRECHARGED) that counts only two cycles of VBAT-good and keeps the whole
+soft start. The case of a reset long before the battery is no longer run by
+the precharge bench and stays open (design review R5).
+
+18 The whole-converter runs cost more CPU time than budgeted
+============================================================
+
+A start-up run of 250 us holds about 110 000 time points and took 560 s to
+1340 s of analysis time with eight runs side by side (`signoff sim` of the
+startup bench at every corner), against 10 minutes allowed. A steady run of
+150 us holds about 49 000 points and takes 300 s alone at tt. Each point
+costs about 5 ms alone and 8 ms to 9 ms with eight runs sharing the
+machine, and 70 % of it is the evaluation of the BSIM4 devices, at about
+five Newton iterations per accepted point. The points fall in three shares
+of about a third each: the 10 ns step cap that the co-simulation needs,
+about 60 points at each clock edge where the regulation comparator
+evaluates or resets, and about 500 points at the three commutations of
+each pulse. The soft start of the start-up run has one pulse per clock
+period and costs about 700 points per microsecond.
+
+Solver settings were tried on the steady bench at tt, 3.3 V. KLU gave the
+same figures about 13 % faster but was not adopted, so that the figures
+of the last CI run stay reproducible. Gear integration took 33 % more
+points. Restoring trtol to 7 for the XSPICE devices (xtrtol) saved 25 %
+but left 25 mA in the coil at the zero-current turn-off, so its steps are
+too long for the commutations. The budget is therefore still missed, and
+a cut must come from fewer events per clock edge and per pulse.

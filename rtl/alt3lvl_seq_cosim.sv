@@ -15,6 +15,11 @@ module alt3lvl_seq_cosim (
   // and leave soft start after its first pulse.
   localparam int PRECHARGE_CYCLES = 2;
   localparam int SOFT_PULSES      = 1;
+`elsif PRECHARGED
+  // The start-up benches begin where the precharge bench ends, so only the
+  // precharge count is shortened and soft start is kept whole.
+  localparam int PRECHARGE_CYCLES = 2;
+  localparam int SOFT_PULSES      = 64;
 `else
   localparam int PRECHARGE_CYCLES = 500;
   localparam int SOFT_PULSES      = 64;

@@ -209,3 +209,45 @@ def test_analysis_time_missing_raises(tmp_path):
         measure.analysis_seconds(log)
     with pytest.raises(measure.WaveformError):
         measure.analysis_seconds(tmp_path / "none.log")
+
+
+# ----------------------------------------------------------------------------
+# Precharge bench
+# ----------------------------------------------------------------------------
+
+def precharge_waves(time, top, stage):
+    vbat = np.full_like(time, 3.0)
+    zeros = np.zeros_like(time)
+    return {"time": time, "v(vbat)": vbat, "v(top)": np.full_like(time, top), "v(bot)": zeros, "v(lx)": zeros,
+            f"v({stage}.g0)": vbat, f"v({stage}.g1)": np.full_like(time, top), f"v({stage}.g2)": zeros,
+            f"v({stage}.g3)": np.full_like(time, 1.8)}
+
+
+@pytest.mark.parametrize("top, error", [(1.545, 3.0), (1.455, 3.0), (1.5, 0.0)])
+def test_precharge_known_answer(tmp_path, capsys, top, error):
+    time = np.linspace(0, 800e-6, 801)
+    path = write_binary(tmp_path / "precharge.raw", precharge_waves(time, top, "xpwr"))
+    code = measure.main(["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", "xpwr"])
+    assert code == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["vfly_err_pct"]) == pytest.approx(error, abs=1e-6)
+    assert float(figures["vsw_max_v"]) == pytest.approx(1.8)
+
+
+def test_precharge_check_after_the_run_fails(tmp_path):
+    time = np.linspace(0, 400e-6, 401)
+    path = write_binary(tmp_path / "precharge.raw", precharge_waves(time, 1.5, "xpwr"))
+    assert measure.main(["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", "xpwr"]) == 1
+
+
+def test_wrong_stage_path_fails(tmp_path, capsys):
+    time = np.linspace(0, 800e-6, 801)
+    path = write_binary(tmp_path / "precharge.raw", precharge_waves(time, 1.5, "xpwr"))
+    code = measure.main(["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", "xdut.xpwr"])
+    assert code == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_precharge_needs_the_stage(tmp_path):
+    with pytest.raises(SystemExit):
+        measure.main(["precharge", str(tmp_path / "none.raw"), "--ramp", "20e-6", "--after", "500e-6"])
