@@ -20,9 +20,12 @@ Xbuf_sign    sign    VSS VSS VDD VDD sign_b    sky130_fd_sc_hd__buf_2
 Xbuf_tondone tondone VSS VSS VDD VDD tondone_b sky130_fd_sc_hd__buf_2
 Xbuf_zero    zero    VSS VSS VDD VDD zero_b    sky130_fd_sc_hd__buf_2
 
+* One threshold only. An input sampled between two thresholds reads as
+* unknown, and Icarus takes 0 to x and x to 1 as two edges, so a clock edge
+* with a time point inside that band ran the dual-edge sequencer twice.
 Aadc [clk_b rst_b reglow_b fchigh_b vbgood_b sign_b tondone_b zero_b]
 + [d_clk d_rst d_reglow d_fchigh d_vbgood d_sign d_tondone d_zero] seq_in
-.model seq_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n)
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
 
 * ----------------------------------------------------------------------------
 * Sequencer
