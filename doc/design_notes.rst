@@ -197,7 +197,10 @@ to 1 us. The start-up bench begins where precharge ends, with the flying
 capacitor 5 % above VBAT/2 and the output empty, and loads a sequencer build
 (PRECHARGED) that counts only two cycles of VBAT-good and keeps the whole
 soft start. The case of a reset long before the battery is no longer run by
-the precharge bench and stays open (design review R5).
+the precharge bench and stays open (design review R5). Two runs of the same
+loaded start-up deck (tt, 2.5 V, before the fix of note 19) began their
+first pulse at 2.5 us and at 3.5 us, one clock period apart; the cause of
+that difference was not found.
 
 18 The whole-converter runs cost more CPU time than budgeted
 ============================================================
@@ -222,3 +225,23 @@ points. Restoring trtol to 7 for the XSPICE devices (xtrtol) saved 25 %
 but left 25 mA in the coil at the zero-current turn-off, so its steps are
 too long for the commutations. The budget is therefore still missed, and
 a cut must come from fewer events per clock edge and per pulse.
+
+19 Clock edges reached the sequencer twice
+==========================================
+
+Several whole-converter runs held a pulse without an on-time, or a pulse
+with two on-times. The sequencer's input bridge read every input between
+0.45 VDD and 0.55 VDD as unknown. Where an accepted time point fell inside
+that band on a clock edge, Icarus saw 0 to x and then x to 1, two rising
+edges, and the dual-edge state register took two steps at one edge. At the
+start of a pulse the second step found the on-time still running and cut
+it, so the pulse went straight to the zero state with no current. At an
+edge that found the zero-current turn-off, the first step ended the pulse
+and the second started a new one from the old decisions. The on-time ramp
+was never reset in between, so the new on-time had no end until the next
+edge and reached 111 mA (startup bench, ff_cold, 3.3 V, edge at 19.5 us,
+where the clock buffer output had one time point at 0.91 V; it was the only
+edge of 40 in the first 20 us with a point in the band). The bridge now has
+a single threshold at VDD/2, and the same 20 us run then holds one on-time
+in every pulse, with at most 35 mA. The lost on-time end of note 12 shows
+the same signature but was not run again.

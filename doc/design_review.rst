@@ -175,8 +175,10 @@ covers it now.
 ==========================
 
 The findings were checked on the schematic with the benches named in
-section 1, run with `signoff sim` on the committed design. The results are
-given in the table below, and CI repeats the same runs.
+section 1. The whole-converter results come from `signoff run` on commit
+0e5252f, after the input bridge of the sequencer was given one threshold
+(design note 19), and CI repeats the same runs. The block-bench results
+come from `signoff sim` runs of the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -188,32 +190,41 @@ given in the table below, and CI repeats the same runs.
      - The sensor bench (turnoff) gives 11.4 ns from the current zero to M2
        off and -2.4 mA left at tt, 3.3 V. At the slow corners the delay is
        24 ns to 33 ns and the residue -5 mA to -7 mA (scratch runs of the
-       same bench), and vsw_steady misses there. Open.
+       same bench). In the whole converter the most negative current at an
+       M2 turn-off is -6.9 mA (ss_cold, 2.5 V) and at most -4.6 mA
+       elsewhere. vsw_steady misses only at 3.3 V at the slow corners, from
+       the LX undershoot at the end of S1 (2.30 V at ss_cold). Open.
    * - R2
      - The on-time bench gives 306 ns and 227 ns at tt for 2.5 V and 3.3 V,
        +25 % to +29 % at the slow corners and -22 % to -24 % at ff_cold.
-       In CI, vfly_steady is met at tt, at ss_hot 3.3 V and at ss_cold
-       3.3 V, and missed at 2.5 V at ss_cold (10.25 %), ff_cold and ss_hot.
-       Open.
+       vfly_steady (at most 3.18 %) and vfly_step (at most 3.31 %) are met
+       at every corner, and vout_step at ff_cold and 2.5 V gives 2.66 %.
+       vout_step misses at 3.3 V at the slow corners (3.10 %). Open.
    * - R3
      - sensor_sign is met at every corner (worst 1.49 mA at ff_cold).
        sensor_sign_mismatch misses in 1 of 30 samples (5.01 mA). Open.
    * - R4
-     - Soft start and fresh decisions are built. startup_settle and
-       startup_vsw are not measured, because the start-up run exceeds its
-       time limit. Open.
+     - Soft start and fresh decisions are built. The start-up bench begins
+       at the end of precharge with VFLY 5 % above VBAT/2. startup_settle
+       is met at every corner (74.6 us to 135.1 us). startup_vsw misses at
+       3.3 V at the slow corners (2.38 V at ss_cold), from the LX undershoot
+       at the end of S1. Open.
    * - R5
-     - VBAT-good and the 500-cycle count are built. precharge_vfly and
-       precharge_vsw are not measured (time limit). Open.
+     - VBAT-good and the 500-cycle count are built. The precharge bench
+       now holds the power stage in PRECHARGE over the ramp, and
+       precharge_vfly (at most 3.72 %) and precharge_vsw (at most 1.89 V)
+       are met at every corner. The case of reset long before the ramp is
+       no longer run by that bench and waits for the VBAT-good bench of
+       fccomp (open item vbatgood). Open.
    * - R6
      - The regcomp bench gives a VREF kick of 0.73 mV at tt, with 200 kohm and
        2 pF filters on both inputs in addition to the 2 pF on the VREF pin.
        function_tt is met at both battery voltages.
    * - R7
-     - vout_mismatch misses in 1 of 5 samples in CI (7.42 %, with a late
-       zero-current turn-off in that run); the other four give 1.07 % to
-       2.23 %. The regcomp offset alone is 2.45 mV sigma in 10 scratch
-       samples, above the 5 mV (3 sigma) budget. Open.
+     - vout_mismatch is met in all 5 samples (1.08 % to 2.23 %). The miss
+       of sample 3 in the earlier CI run (7.42 %) came from a pulse without
+       an on-time (design note 19). The regcomp offset alone is 2.45 mV
+       sigma in 10 scratch samples, above the 5 mV (3 sigma) budget. Open.
    * - R8
      - The fccomp bench gives -0.12 % at tt, 3.3 V. The first comparator
        could not decide at ss_cold and 3.3 V; its input pair is now of
@@ -221,7 +232,9 @@ given in the table below, and CI repeats the same runs.
    * - R9
      - Built in the sequencer; the reference-model testbench is not written.
    * - R10
-     - The CPU time of each long run is in the README. The precharge and
-       startup runs exceed their budget.
+     - The CPU time of each long run is in the README. Most steady and
+       loadstep runs and every start-up run exceed their budget, and CI
+       took 50 minutes on eight cores (design note 18). Open.
    * - R11
-     - efficiency at ss_hot and 2.5 V is 89.4 % in CI (steady, schematic).
+     - efficiency at ss_hot and 2.5 V is 89.5 % (steady, schematic), and
+       at least 81.0 % at every corner.

@@ -39,49 +39,70 @@ block output passes a kit buffer before its adc_bridge.
 
 ## 2 Results
 
-The figures below come from the `signoff run signoff/alt3lvl.toml` of the CI
-run on this design, made in ngspice on the schematic (no layout is drawn
-yet), with the SystemVerilog sequencer co-simulated through d_cosim. The CI
-log prints the full table.
+The figures below come from `signoff run signoff/alt3lvl.toml` on commit
+0e5252f, run on an eight-core machine with eight simulations side by side,
+made in ngspice on the schematic (no layout is drawn yet), with the
+SystemVerilog sequencer co-simulated through d_cosim. The CI run repeats
+the same runs, and its log prints the full table.
 
 | Row | Corner, VBAT | Figure | Limit | Status |
 |---|---|---|---|---|
-| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0011 V / 1.0028 V | 0.97 V to 1.03 V | met |
-| function | all corners | 0.988 V to 1.010 V | 0.97 V to 1.03 V | met |
-| efficiency | tt, 2.5 V / 3.3 V | 86.4 % / 90.3 % | at least 78 % | met at tt |
-| efficiency | worst, ff_cold 2.5 V | 67.3 % | at least 78 % | missed |
-| vout_steady | tt, 2.5 V / 3.3 V | 1.21 % / 1.43 % | at most 3 % | met at tt |
-| vfly_steady | tt, 2.5 V / 3.3 V | 1.99 % / 2.28 % | at most 5 % | met at tt |
-| vsw_steady | tt, 2.5 V / 3.3 V | 1.84 V / 1.84 V | at most 1.98 V | met at tt |
-| vout_mismatch | tt, 3.3 V, 5 samples | 1.07 % to 7.42 % | at most 3 % | missed in 1 |
-| vfly_mismatch | tt, 3.3 V, 5 samples | 2.15 % to 4.53 % | at most 5 % | met |
-| vout_step | tt, 3.3 V / worst tt 2.5 V | 1.92 % / 8.68 % | at most 3 % | missed |
+| precharge_vfly | all corners | 2.79 % to 3.72 % | at most 5 % | met |
+| precharge_vsw | all corners | 1.71 V to 1.89 V | at most 1.98 V | met |
+| startup_settle | all corners | 74.6 us to 135.1 us | at most 200 us | met |
+| startup_vsw | tt 3.3 V / worst ss_cold 3.3 V | 1.90 V / 2.38 V | at most 1.98 V | missed at ss 3.3 V |
+| startup_settle_load | tt, 2.5 V, 2 mA | see the CI log | at most 200 us | met before (114.7 us) |
+| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0009 V / 1.0029 V | 0.97 V to 1.03 V | met |
+| function | all corners | 0.9997 V to 1.0102 V | 0.97 V to 1.03 V | met |
+| efficiency | all corners | 81.0 % (ff_cold 2.5 V) to 90.3 % | at least 78 % | met |
+| vout_steady | all corners | 0.89 % to 2.83 % | at most 3 % | met |
+| vfly_steady | all corners | 1.29 % to 3.18 % | at most 5 % | met |
+| vsw_steady | tt / worst ss_cold 3.3 V | 1.84 V / 2.30 V | at most 1.98 V | missed at ss 3.3 V |
+| vout_mismatch | tt, 3.3 V, 5 samples | 1.08 % to 2.23 % | at most 3 % | met |
+| vfly_mismatch | tt, 3.3 V, 5 samples | 2.30 % to 3.01 % | at most 5 % | met |
+| vout_step | tt / worst ss_hot 3.3 V | 1.18 % to 1.88 % / 3.10 % | at most 3 % | missed at ss 3.3 V |
+| vfly_step | all corners | 1.41 % to 3.31 % | at most 5 % | met |
+| vsw_step | tt / worst ss_cold 3.3 V | 1.84 V / 2.31 V | at most 1.98 V | missed at ss 3.3 V |
 | quiescent | tt, 3.0 V | 0.93 uW | at most 6 uW | met |
 | sensor_sign | all corners | 1.05 mA to 1.49 mA | at most 5 mA | met |
 | sensor_sign_mismatch | tt, 30 samples | 0.07 mA to 5.01 mA | at most 5 mA | missed in 1 |
-| precharge, startup rows | all corners | no figure, run stopped at 10 min | | open |
 
-Both half states are used at tt: in the steady window (50 us to 150 us)
-the run at 2.5 V has 16 S1 and 21 S2 pulses, the run at 3.3 V 9 of each
-(`signoff sim`, same deck). The rows still missed, with their worst figure
-and reason, are listed in signoff/pending.
+Both half states are used at tt: the steady run at 2.5 V has 16 S1 and 21
+S2 pulses in its window (50 us to 150 us), the run at 3.3 V 9 of each. The
+on-times of every pulse of every steady, loadstep and start-up run of the
+table were counted from the gate waveforms with a scratch script (not yet
+part of the measurement): no pulse is without an on-time and none holds
+two, and the coil current at the zero-current turn-off of M2 is above
+-5 mA everywhere except at ss_cold 2.5 V (-6.9 mA at worst). Before the fix
+of doc/design_notes.rst note 19, such pulses caused most of the misses at
+the corners. The rows still missed, with their worst figure and reason,
+are listed in signoff/pending.
 
-CPU time of the long runs, as the ngspice analysis time that each run prints
-(analysis_s), in the CI run with eight runs sharing eight cores:
+The precharge bench holds the power stage in PRECHARGE over the battery
+ramp without the clock, and the start-up benches begin where precharge
+ends (note 17).
 
-| Bench | Window | Analysis time | Budget |
-|---|---|---|---|
-| steady | 150 us | 277 s to 630 s | 6 min |
-| loadstep | 200 us | 300 s to 608 s | 6 min |
-| quiescent | 200 us | 283 s | 6 min |
-| precharge | 1.6 ms | stopped at 10 min (about 32 min in a scratch estimate) | 6 min |
-| startup | 1.3 ms | stopped at 10 min | 10 min |
+CPU time of the long runs, as the ngspice analysis time that each run
+prints (analysis_s), in the same run:
 
-Some steady and loadstep runs exceed 6 minutes (up to 630 s), and the
-precharge and startup runs do not finish within their limit. The whole CI run
-took 2755 s on eight cores. The cost sits at
-the clock edges, where the kit buffers, bridges and strobe chains switch
-(doc/design_notes.rst, note 13).
+| Bench | Window | Runs | Analysis time | Sum | Budget per run |
+|---|---|---|---|---|---|
+| steady | 150 us | 13 | 293 s to 744 s | 5373 s | 6 min |
+| loadstep | 200 us | 8 | 373 s to 768 s | 4156 s | 6 min |
+| quiescent | 200 us | 1 | 362 s | 362 s | 6 min |
+| precharge | 800 us, power stage only | 8 | 1.0 s to 1.5 s | 10 s | 6 min |
+| startup | 250 us | 8 | 728 s to 1262 s | 7398 s | 10 min |
+| startup_load | 250 us | 1 | about 1000 s | | 10 min |
+
+The earlier CI run on commit b68434d took 3013 s on eight cores against
+the 40 minutes aimed at, and its long runs added up to 17 300 s of analysis
+time. On a machine of two cores the same runs would take about 144 minutes
+at the per-point cost seen with eight runs side by side, and about 90
+minutes at the cost of a run alone, so CI may exceed its 120-minute limit
+there. Most steady and loadstep runs and every start-up run exceed their
+budget. The points fall about equally on the 10 ns step cap, the
+regulation comparator's evaluation and reset at each clock edge, and the
+commutations of each pulse (note 18).
 
 ## 3 Use
 
