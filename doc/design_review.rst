@@ -175,10 +175,10 @@ covers it now.
 ==========================
 
 The findings were checked on the schematic with the benches named in
-section 1. The whole-converter results come from `signoff run` on commit
-0e5252f, after the input bridge of the sequencer was given one threshold
-(design note 19), and CI repeats the same runs. The block-bench results
-come from `signoff sim` runs of the same benches.
+section 1. The whole-converter results come from the CI run on commit
+28c0504, after the input bridge of the sequencer was given one threshold
+(design note 19). The block-bench results come from `signoff sim` runs of
+the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -232,9 +232,9 @@ come from `signoff sim` runs of the same benches.
    * - R9
      - Built in the sequencer; the reference-model testbench is not written.
    * - R10
-     - The CPU time of each long run is in the README. Most steady and
-       loadstep runs and every start-up run exceed their budget, and CI
-       took 50 minutes on eight cores (design note 18). Open.
+     - The CPU time of each long run is in the README. Nine of 13 steady
+       runs, every loadstep run and every start-up run exceed their budget,
+       and CI took 58 minutes on eight cores (design note 18). Open.
    * - R11
      - efficiency at ss_hot and 2.5 V is 89.5 % (steady, schematic), and
        at least 81.0 % at every corner.

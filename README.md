@@ -39,11 +39,12 @@ block output passes a kit buffer before its adc_bridge.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/alt3lvl.toml` on commit
-0e5252f, run on an eight-core machine with eight simulations side by side,
-made in ngspice on the schematic (no layout is drawn yet), with the
-SystemVerilog sequencer co-simulated through d_cosim. The CI run repeats
-the same runs, and its log prints the full table.
+The figures below come from the `signoff run signoff/alt3lvl.toml` of the
+CI run on commit 28c0504 (`.ci/run` in a clean clone with an empty HOME,
+eight cores), made in ngspice on the schematic (no layout is drawn yet),
+with the SystemVerilog sequencer co-simulated through d_cosim. An earlier
+`signoff run` on commit 0e5252f, which holds the same circuits and benches,
+gave the same figures. The CI log prints the full table.
 
 | Row | Corner, VBAT | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -51,7 +52,7 @@ the same runs, and its log prints the full table.
 | precharge_vsw | all corners | 1.71 V to 1.89 V | at most 1.98 V | met |
 | startup_settle | all corners | 74.6 us to 135.1 us | at most 200 us | met |
 | startup_vsw | tt 3.3 V / worst ss_cold 3.3 V | 1.90 V / 2.38 V | at most 1.98 V | missed at ss 3.3 V |
-| startup_settle_load | tt, 2.5 V, 2 mA | see the CI log | at most 200 us | met before (114.7 us) |
+| startup_settle_load | tt, 2.5 V, 2 mA | 114.7 us | at most 200 us | met |
 | function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0009 V / 1.0029 V | 0.97 V to 1.03 V | met |
 | function | all corners | 0.9997 V to 1.0102 V | 0.97 V to 1.03 V | met |
 | efficiency | all corners | 81.0 % (ff_cold 2.5 V) to 90.3 % | at least 78 % | met |
@@ -70,7 +71,8 @@ the same runs, and its log prints the full table.
 Both half states are used at tt: the steady run at 2.5 V has 16 S1 and 21
 S2 pulses in its window (50 us to 150 us), the run at 3.3 V 9 of each. The
 on-times of every pulse of every steady, loadstep and start-up run of the
-table were counted from the gate waveforms with a scratch script (not yet
+table were counted from the gate waveforms of the 0e5252f run with a
+scratch script (not yet
 part of the measurement): no pulse is without an on-time and none holds
 two, and the coil current at the zero-current turn-off of M2 is above
 -5 mA everywhere except at ss_cold 2.5 V (-6.9 mA at worst). Before the fix
@@ -83,24 +85,25 @@ ramp without the clock, and the start-up benches begin where precharge
 ends (note 17).
 
 CPU time of the long runs, as the ngspice analysis time that each run
-prints (analysis_s), in the same run:
+prints (analysis_s), in the same CI run with eight runs sharing eight
+cores:
 
 | Bench | Window | Runs | Analysis time | Sum | Budget per run |
 |---|---|---|---|---|---|
-| steady | 150 us | 13 | 293 s to 744 s | 5373 s | 6 min |
-| loadstep | 200 us | 8 | 373 s to 768 s | 4156 s | 6 min |
-| quiescent | 200 us | 1 | 362 s | 362 s | 6 min |
-| precharge | 800 us, power stage only | 8 | 1.0 s to 1.5 s | 10 s | 6 min |
-| startup | 250 us | 8 | 728 s to 1262 s | 7398 s | 10 min |
-| startup_load | 250 us | 1 | about 1000 s | | 10 min |
+| steady | 150 us | 13 | 319 s to 746 s | 5394 s | 6 min |
+| loadstep | 200 us | 8 | 374 s to 687 s | 3926 s | 6 min |
+| quiescent | 200 us | 1 | 276 s | 276 s | 6 min |
+| precharge | 800 us, power stage only | 8 | 1.0 s to 2.1 s | 13 s | 6 min |
+| startup | 250 us | 8 | 915 s to 1488 s | 8883 s | 10 min |
+| startup_load | 250 us | 1 | 1286 s | 1286 s | 10 min |
 
-The earlier CI run on commit b68434d took 3013 s on eight cores against
-the 40 minutes aimed at, and its long runs added up to 17 300 s of analysis
-time. On a machine of two cores the same runs would take about 144 minutes
-at the per-point cost seen with eight runs side by side, and about 90
-minutes at the cost of a run alone, so CI may exceed its 120-minute limit
-there. Most steady and loadstep runs and every start-up run exceed their
-budget. The points fall about equally on the 10 ns step cap, the
+The whole CI run took 3472 s on eight cores against the 40 minutes aimed
+at, and its long runs add up to 19 800 s of analysis time. On a machine of
+two cores the same runs would take about 165 minutes at the per-point cost
+seen with eight runs side by side, and about 100 minutes at the cost of a
+run alone (about 0.6 times as much), so CI may exceed its 120-minute limit
+there. Nine of the 13 steady runs, every loadstep run and every start-up
+run exceed their budget. The points fall about equally on the 10 ns step cap, the
 regulation comparator's evaluation and reset at each clock edge, and the
 commutations of each pulse (note 18).
 
