@@ -233,9 +233,11 @@ Several whole-converter runs held a pulse without an on-time, or a pulse
 with two on-times. The sequencer's input bridge read every input between
 0.45 VDD and 0.55 VDD as unknown. Where an accepted time point fell inside
 that band on a clock edge, Icarus saw 0 to x and then x to 1, two rising
-edges, and the dual-edge state register took two steps at one edge. At the
-start of a pulse the second step found the on-time still running and cut
-it, so the pulse went straight to the zero state with no current. At an
+edges, and the dual-edge state register took two steps at one edge. Read
+from the RTL, a second step at the start of a pulse finds the on-time still
+running and cuts it, so the pulse goes straight to the zero state with no
+current; no waveform of such a pulse was read for the band, but no pulse
+without an on-time is left in any run after the fix. At an
 edge that found the zero-current turn-off, the first step ended the pulse
 and the second started a new one from the old decisions. The on-time ramp
 was never reset in between, so the new on-time had no end until the next
