@@ -16,6 +16,9 @@ Iload load    0 0
 * settled start: output at the reference, flying capacitor at VBAT/2
 .ic v(vout)=0.995 v(top)={vbat/2} v(bot)=0 v(vbat)={vbat} v(vbat_in)={vbat} v(xdut.xpwr.vbm)={vbat/2}
 
+* KLU solves these matrices about a sixth faster than the default solver.
+* The 10 ns step cap stays, because d_cosim cannot take back an event.
+.option klu
 .tran 10n 200u 0 10n
 
 .control
