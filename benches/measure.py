@@ -233,6 +233,24 @@ def falling_crossings(time, wave, level):
     return rising_crossings(time, -wave, -level)
 
 
+def high_intervals(time, wave, level):
+    """Begin and end of each stretch in which a waveform is above a level, as the rows of an (n, 2) array.
+
+    The ends are interpolated. A stretch cut by the start or the end of the run
+    has nan at that end.
+    """
+    high = wave > level
+    rises = np.nonzero(~high[:-1] & high[1:])[0]
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    begins, ends = (time[index] + (level - wave[index]) * (time[index + 1] - time[index])
+                    / (wave[index + 1] - wave[index]) for index in (rises, falls))
+    if high[0]:
+        begins = np.concatenate(([np.nan], begins))
+    if high[-1]:
+        ends = np.concatenate((ends, [np.nan]))
+    return np.column_stack((begins, ends))
+
+
 def settling_time(time, wave, target, tolerance, start):
     """Time from start until the waveform enters target +- tolerance and stays there to the end of the run.
 
@@ -249,6 +267,115 @@ def settling_time(time, wave, target, tolerance, start):
     edge = target + np.sign(values[last] - target) * tolerance
     crossing = times[last] + (edge - values[last]) * (times[last + 1] - times[last]) / (values[last + 1] - values[last])
     return float(crossing - start)
+
+
+# ----------------------------------------------------------------------------
+# Pulses
+# ----------------------------------------------------------------------------
+
+# An on-time is looked for from 2 ns before ton_start rises, because the gate
+# commands leave the sequencer on the same edge through their own buffers.
+GATE_LEAD = 2e-9
+
+
+def checked_run(waves):
+    """The time vector, once every waveform is known to share it and to be finite."""
+    time = vector(waves, "time")
+    for name, wave in waves.items():
+        if np.shape(wave) != np.shape(time) or not np.all(np.isfinite(wave)):
+            raise WaveformError(f"{name} does not match the time vector or holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time runs backwards")
+    return time
+
+
+def pulse_intervals(waves):
+    """Begin and end of every pulse in the run, as the rows of an (n, 2) array.
+
+    A pulse lasts while ton_start is high, from its start to the clock edge at
+    which the sequencer returns to IDLE.
+    """
+    return high_intervals(vector(waves, "time"), vector(waves, "v(xdut.tonstart)"), 0.9)
+
+
+def on_time_starts(waves, stage):
+    """Instants at which an on-time starts, with M1 (S1) or M0 (S2) turning on.
+
+    M1 counts as on while its gate is more than half the flying voltage below
+    TOP, and M0 while its gate is more than a quarter of VBAT below VBAT. Each
+    level is half of that gate's drive.
+    """
+    time = vector(waves, "time")
+    vbat, top = vector(waves, "v(vbat)"), vector(waves, "v(top)")
+    m1_on = (top - vector(waves, f"v({stage}.g1)")) > 0.5 * flying_voltage(waves)
+    m0_on = (vbat - vector(waves, f"v({stage}.g0)")) > 0.25 * vbat
+    on = m1_on | m0_on
+    return time[1:][on[1:] & ~on[:-1]]
+
+
+def m2_turnoffs(waves, stage):
+    """Instants of every zero-current turn-off of M2 in the run.
+
+    That turn-off is the fall of M2's gate drive while BOT is near ground (the
+    end of the zero state). At the end of S2 the gate falls with BOT from
+    VBAT/2, but its drive stays up, so it is not taken for a turn-off.
+    """
+    time = vector(waves, "time")
+    bot = vector(waves, "v(bot)")
+    drive = vector(waves, f"v({stage}.g2)") - bot
+    level = 0.5 * float(np.median(flying_voltage(waves)))
+    falls = falling_crossings(time, drive, level)
+    return falls[np.interp(falls, time, bot) < 0.2]
+
+
+def residual_currents(waves, stage, start, stop):
+    """Coil current at each zero-current turn-off of M2 from start to stop, in A."""
+    instants = within_window(m2_turnoffs(waves, stage), start, stop)
+    return np.interp(instants, vector(waves, "time"), vector(waves, "i(l1)"))
+
+
+def pulse_check(waves, stage, start, stop):
+    """Pulses from start to stop with no on-time or more than one, and the lowest turn-off current.
+
+    Returns the begin instants of the pulses with no on-time, those of the
+    pulses with two or more, and the most negative coil current at the
+    zero-current turn-off of M2 that ends a pulse, in A. Only pulses that begin
+    and end inside the window count.
+    """
+    time = checked_run(waves)
+    if not (start < stop and start < time[-1] and stop > time[0]):
+        raise WaveformError(f"the window from {start:.4g} s to {stop:.4g} s is empty or lies outside the run "
+                            f"from {time[0]:.4g} s to {time[-1]:.4g} s")
+    if np.median(flying_voltage(waves)) <= 0 or np.median(vector(waves, "v(vbat)")) <= 0:
+        raise WaveformError("the flying capacitor or the battery is not charged, so no gate level can be formed")
+
+    intervals = pulse_intervals(waves)
+    inside = (intervals[:, 0] >= start) & (intervals[:, 1] <= stop)
+    if not np.any(inside):
+        raise WaveformError(f"no whole pulse from {start:.4g} s to {stop:.4g} s")
+    following = np.append(intervals[1:, 0], np.inf)[inside]
+    begins, ends = intervals[inside].T
+
+    # on-times inside each pulse
+    starts = on_time_starts(waves, stage)
+    counts = np.array([np.count_nonzero((starts >= begin - GATE_LEAD) & (starts <= end))
+                       for begin, end in zip(begins, ends)])
+
+    # M2 turn-off that ends each pulse
+    # A zero state cut at a clock edge turns M2 off a driver delay after ton_start
+    # falls, so each pulse owns the time up to the next pulse. The last fall in
+    # that span is taken, because M2's gate can dip at the start of S2.
+    turnoffs = m2_turnoffs(waves, stage)
+    ending = []
+    for begin, limit in zip(begins - GATE_LEAD, following - GATE_LEAD):
+        owned = turnoffs[(turnoffs >= begin) & (turnoffs < limit)]
+        if len(owned):
+            ending.append(owned[-1])
+    if not ending:
+        raise WaveformError(f"no zero-current turn-off of M2 ends a pulse from {start:.4g} s to {stop:.4g} s")
+    currents = np.interp(ending, time, vector(waves, "i(l1)"))
+
+    return begins[counts == 0], begins[counts > 1], float(np.min(currents))
 
 
 # ----------------------------------------------------------------------------
@@ -284,23 +411,6 @@ def supplies(waves):
     return [(vector(waves, "v(vbat)"), vector(waves, "i(vibat)")), (vector(waves, "v(vdd)"), vector(waves, "i(vidd)"))]
 
 
-def residual_currents(waves, stage, start, stop):
-    """Coil current at each zero-current turn-off of M2 from start to stop, in A.
-
-    That turn-off is the fall of M2's gate while BOT is near ground (the end of
-    the zero state); the end of S2 has BOT near VBAT/2.
-    """
-    time = vector(waves, "time")
-    bot = vector(waves, "v(bot)")
-    drive = vector(waves, f"v({stage}.g2)") - bot
-    level = 0.5 * float(np.median(flying_voltage(waves)))
-    found = []
-    for instant in within_window(falling_crossings(time, drive, level), start, stop):
-        if value_at(time, bot, instant) < 0.2:
-            found.append(value_at(time, vector(waves, "i(l1)"), instant))
-    return np.array(found)
-
-
 def within_window(instants, start, stop):
     """The instants from start to stop."""
     instants = np.asarray(instants)
@@ -322,6 +432,15 @@ def report(figures, out=None):
     # sys.stdout is looked up at each call, so a redirected stream is honoured.
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out or sys.stdout)
+
+
+def pulse_figures(waves, stage, start, stop):
+    no_on_time, extra_on_time, turnoff_min = pulse_check(waves, stage, start, stop)
+    return {
+        "pulses_no_ontime":    float(len(no_on_time)),
+        "pulses_extra_ontime": float(len(extra_on_time)),
+        "turnoff_min_ma":      turnoff_min * 1e3,
+    }
 
 
 def steady(waves, options):
@@ -346,6 +465,7 @@ def steady(waves, options):
     }
     if len(residual):
         figures["residual_ma"] = float(np.max(np.abs(residual)) * 1e3)
+    figures.update(pulse_figures(waves, options.stage, start, stop))
     return figures
 
 
@@ -357,6 +477,7 @@ def loadstep(waves, options):
         "vout_err_pct": worst_error_pct(time, vector(waves, "v(vout)"), options.vout, start, stop),
         "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
         "vsw_max_v": stress,
+        **pulse_figures(waves, options.stage, start, stop),
     }
 
 

@@ -2,7 +2,9 @@
 # test_measure.py  known answers and bad input for measure.py
 # ----------------------------------------------------------------------------
 
+import collections
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -251,3 +253,252 @@ def test_wrong_stage_path_fails(tmp_path, capsys):
 def test_precharge_needs_the_stage(tmp_path):
     with pytest.raises(SystemExit):
         measure.main(["precharge", str(tmp_path / "none.raw"), "--ramp", "20e-6", "--after", "500e-6"])
+
+
+# ----------------------------------------------------------------------------
+# Pulses
+# ----------------------------------------------------------------------------
+
+STAGE = "xdut.xpwr"
+VBAT  = 3.3
+VFLY  = 1.65
+NS    = 1e-9
+
+Pulse = collections.namedtuple("Pulse", "kind current end", defaults=(400 * NS,))
+
+
+def steps(time, spans, height):
+    """Zero, except height over each (begin, end) span, with 1 ns edges centred on the span ends."""
+    wave = np.zeros_like(time)
+    for begin, end in spans:
+        wave += height * np.clip(np.minimum(time - begin, end - time) / NS + 0.5, 0.0, 1.0)
+    return wave
+
+
+def begin_of(index):
+    return index * 1e-6 + 100 * NS
+
+
+def pulse_waves(pulses, step=0.5 * NS):
+    """Converter waveforms with one pulse per microsecond, each starting 100 ns into its period.
+
+    An on-time runs from 5 ns to 200 ns after the pulse starts (two shorter ones
+    for "double", none for "none"). The zero state follows and ends at the
+    pulse's end time with the coil at its given current. An S2 pulse holds M2 on
+    from 3 ns on, and ton_start stays high for 600 ns.
+    """
+    time = np.arange(0.0, len(pulses) * 1e-6 + step / 2, step)
+    m1_spans, m0_spans, m2_spans, ton_spans = [], [], [], []
+    current = np.zeros_like(time)
+    for index, pulse in enumerate(pulses):
+        begin = begin_of(index)
+        ton_spans.append((begin, begin + 600 * NS))
+        on_time = (begin + 5 * NS, begin + 200 * NS)
+        if pulse.kind == "s2":
+            m0_spans.append(on_time)
+            m2_spans.append((begin + 3 * NS, begin + pulse.end))
+        else:
+            m2_spans.append((begin + 205 * NS, begin + pulse.end))
+        if pulse.kind == "s1":
+            m1_spans.append(on_time)
+        elif pulse.kind == "double":
+            m1_spans += [(begin + 5 * NS, begin + 90 * NS), (begin + 110 * NS, begin + 200 * NS)]
+        instants = begin + np.array([5 * NS, 200 * NS, pulse.end, pulse.end + 50 * NS])
+        current += np.interp(time, instants, [0.0, 30e-3, pulse.current, 0.0], left=0.0, right=0.0)
+
+    bot = steps(time, m0_spans, VBAT - VFLY)
+    top = bot + VFLY
+    vbat = np.full_like(time, VBAT)
+    return {
+        "time": time, "v(vbat)": vbat, "v(top)": top, "v(bot)": bot, "v(lx)": bot, "i(l1)": current,
+        f"v({STAGE}.g0)": vbat - steps(time, m0_spans, VBAT / 2),
+        f"v({STAGE}.g1)": top - steps(time, m1_spans, VFLY),
+        f"v({STAGE}.g2)": bot + steps(time, m2_spans, VFLY),
+        f"v({STAGE}.g3)": 1.8 - steps(time, m0_spans, 1.8),
+        "v(xdut.tonstart)": steps(time, ton_spans, 1.8),
+        "v(vout)": np.full_like(time, 1.0), "i(viload)": np.full_like(time, 1e-3),
+        "i(vibat)": np.full_like(time, 0.4e-3), "v(vdd)": np.full_like(time, 1.8), "i(vidd)": np.full_like(time, 10e-6),
+    }
+
+
+def check(waves, start=0.0, stop=None):
+    return measure.pulse_check(waves, STAGE, start, waves["time"][-1] if stop is None else stop)
+
+
+def test_high_intervals_interpolate_and_mark_cut_ends():
+    time = np.arange(6.0)
+    wave = np.array([1.0, 0.0, 1.0, 1.0, 0.0, 1.0])
+    intervals = measure.high_intervals(time, wave, 0.5)
+    assert intervals.shape == (3, 2)
+    assert np.isnan(intervals[0, 0]) and np.isnan(intervals[-1, 1])
+    assert (intervals[0, 1], intervals[-1, 0]) == (0.5, 4.5)
+    assert list(intervals[1]) == [1.5, 3.5]
+
+
+@pytest.mark.parametrize("kind, no_on_time, extra_on_time", [
+    ("s1", 0, 0), ("s2", 0, 0), ("none", 1, 0), ("double", 0, 1)])
+def test_each_kind_of_pulse(kind, no_on_time, extra_on_time):
+    missing, extra, turnoff = check(pulse_waves([Pulse(kind, -2e-3)]))
+    assert (len(missing), len(extra)) == (no_on_time, extra_on_time)
+    assert list(missing) + list(extra) == pytest.approx([begin_of(0)] * (no_on_time + extra_on_time))
+    assert turnoff == pytest.approx(-2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["none", "double"])
+@pytest.mark.parametrize("place", [0, 2])
+def test_bad_pulse_first_and_last(kind, place):
+    pulses = [Pulse("s1", -1e-3), Pulse("s2", -1e-3), Pulse("s1", -1e-3)]
+    pulses[place] = Pulse(kind, -1e-3)
+    missing, extra, _ = check(pulse_waves(pulses))
+    found = missing if kind == "none" else extra
+    assert list(found) == pytest.approx([begin_of(place)])
+    assert len(missing) + len(extra) == 1
+
+
+@pytest.mark.parametrize("first, second", [(-2e-3, -4e-3), (-4e-3, -2e-3)])
+def test_lowest_turnoff_in_both_orders(first, second):
+    _, _, turnoff = check(pulse_waves([Pulse("s1", first), Pulse("s2", second)]))
+    assert turnoff == pytest.approx(-4e-3, rel=1e-3)
+
+
+def test_turnoff_keeps_its_sign():
+    # A swapped sign would report -1 mA here.
+    _, _, turnoff = check(pulse_waves([Pulse("s1", 1e-3), Pulse("s1", -0.5e-3)]))
+    assert turnoff == pytest.approx(-0.5e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("gate, swing, counted", [
+    ("g1", 0.7 * VFLY, True), ("g1", 0.3 * VFLY, False), ("g0", 0.35 * VBAT, True), ("g0", 0.15 * VBAT, False)])
+def test_gate_levels_catch_a_factor_of_two(gate, swing, counted):
+    # Each swing lies between the right level and twice or half of it.
+    waves = pulse_waves([Pulse("s1" if gate == "g1" else "s2", -1e-3)])
+    time = waves["time"]
+    reference = waves["v(top)"] if gate == "g1" else waves["v(vbat)"]
+    waves[f"v({STAGE}.{gate})"] = reference - steps(time, [(begin_of(0) + 5 * NS, begin_of(0) + 200 * NS)], swing)
+    missing, extra, _ = check(waves)
+    assert (len(missing), len(extra)) == ((0, 0) if counted else (1, 0))
+
+
+def test_gate_dip_in_the_zero_state_is_no_on_time():
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    dip = steps(waves["time"], [(begin_of(0) + 300 * NS, begin_of(0) + 320 * NS)], 0.4 * VFLY)
+    waves[f"v({STAGE}.g1)"] -= dip
+    assert len(check(waves)[1]) == 0
+
+
+def test_end_of_s2_is_not_a_turnoff():
+    # M2's gate falls by VBAT/2 with BOT at the end of S2 and must not count.
+    waves = pulse_waves([Pulse("s2", -1e-3)])
+    assert measure.m2_turnoffs(waves, STAGE) == pytest.approx([begin_of(0) + 400 * NS], abs=0.1 * NS)
+
+
+def test_m2_off_with_bot_high_is_not_a_zero_current_turnoff():
+    waves = pulse_waves([Pulse("s2", -1e-3)])
+    gap = steps(waves["time"], [(begin_of(0) + 150 * NS, begin_of(0) + 160 * NS)], VFLY)
+    waves[f"v({STAGE}.g2)"] -= gap
+    assert measure.m2_turnoffs(waves, STAGE) == pytest.approx([begin_of(0) + 400 * NS], abs=0.1 * NS)
+
+
+def test_gate_edge_just_before_ton_start_counts():
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    waves["v(xdut.tonstart)"] = steps(waves["time"], [(begin_of(0) + 6 * NS, begin_of(0) + 600 * NS)], 1.8)
+    missing, extra, _ = check(waves)
+    assert (len(missing), len(extra)) == (0, 0)
+
+
+def test_gate_dip_at_the_start_of_s2_is_not_the_turnoff():
+    # M2 turns off early here, at +0.5 mA. A dip of its gate before the coil
+    # current rises must not be taken for the turn-off at 0 mA.
+    waves = pulse_waves([Pulse("s2", 0.5e-3)])
+    dip = steps(waves["time"], [(begin_of(0) + 3.5 * NS, begin_of(0) + 4.5 * NS)], 0.6 * VFLY)
+    waves[f"v({STAGE}.g2)"] -= dip
+    assert len(measure.m2_turnoffs(waves, STAGE)) == 2
+    assert check(waves)[2] == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_turnoff_after_ton_start_falls_belongs_to_its_pulse():
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s2", -6.5e-3, end=610 * NS), Pulse("s1", -1e-3)])
+    assert check(waves)[2] == pytest.approx(-6.5e-3, rel=1e-3)
+
+
+def test_pulse_cut_by_the_run_is_left_out():
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("none", -1e-3)])
+    keep = waves["time"] <= begin_of(1) + 100 * NS
+    missing, extra, _ = check({name: wave[keep] for name, wave in waves.items()})
+    assert (len(missing), len(extra)) == (0, 0)
+
+
+def test_no_turnoff_raises():
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    waves[f"v({STAGE}.g2)"] = waves["v(bot)"].copy()
+    with pytest.raises(measure.WaveformError, match="turn-off"):
+        check(waves)
+
+
+@pytest.mark.parametrize("name", ["v(xdut.tonstart)", f"v({STAGE}.g0)", f"v({STAGE}.g1)", f"v({STAGE}.g2)",
+                                  "v(bot)", "i(l1)"])
+def test_pulse_check_needs_every_vector(name):
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    del waves[name]
+    with pytest.raises(measure.WaveformError, match=re.escape(name)):
+        check(waves)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (5e-6, 6e-6, "outside the run"), (0.5e-6, 0.5e-6, "empty"), (0.2e-6, 0.6e-6, "no whole pulse")])
+def test_empty_window_raises(start, stop, message):
+    with pytest.raises(measure.WaveformError, match=message):
+        check(pulse_waves([Pulse("s1", -1e-3)]), start, stop)
+
+
+def test_garbled_waveforms_raise():
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    short = dict(waves, **{"v(bot)": waves["v(bot)"][:-1]})
+    with pytest.raises(measure.WaveformError):
+        check(short)
+    waves["i(l1)"][10] = np.nan
+    with pytest.raises(measure.WaveformError):
+        check(waves)
+
+
+# ----------------------------------------------------------------------------
+# Steady and load-step commands
+# ----------------------------------------------------------------------------
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_steady_prints_the_pulse_figures(tmp_path, capsys):
+    waves = pulse_waves([Pulse("s1", -1.5e-3), Pulse("double", -3e-3), Pulse("s2", -1e-3)])
+    path = write_binary(tmp_path / "steady.raw", waves)
+    code = measure.main(["steady", str(path), "--cout", "470e-9", "--cfly", "100e-9", "--coil", "4.7e-6",
+                         "--period", "1e-6", "--start", "0", "--vout", "1.0", "--stage", STAGE])
+    assert code == 0
+    figures = printed(capsys)
+    assert list(figures) == ["vout_mean_v", "eff_pct", "vout_err_pct", "vfly_err_pct", "vsw_max_v", "vfly_mean_v",
+                             "pulses", "s2_pulses", "s1_pulses", "residual_ma",
+                             "pulses_no_ontime", "pulses_extra_ontime", "turnoff_min_ma"]
+    assert (figures["pulses"], figures["s2_pulses"]) == (3, 1)
+    assert (figures["pulses_no_ontime"], figures["pulses_extra_ontime"]) == (0, 1)
+    assert figures["turnoff_min_ma"] == pytest.approx(-3.0, rel=1e-3)
+
+
+def loadstep_command(path):
+    return ["loadstep", str(path), "--start", "0", "--vout", "1.0", "--stage", STAGE]
+
+
+def test_loadstep_prints_the_pulse_figures(tmp_path, capsys):
+    path = write_binary(tmp_path / "loadstep.raw", pulse_waves([Pulse("none", -2.5e-3), Pulse("s2", -0.5e-3)]))
+    assert measure.main(loadstep_command(path)) == 0
+    figures = printed(capsys)
+    assert list(figures)[:3] == ["vout_err_pct", "vfly_err_pct", "vsw_max_v"]
+    assert (figures["pulses_no_ontime"], figures["pulses_extra_ontime"]) == (1, 0)
+    assert figures["turnoff_min_ma"] == pytest.approx(-2.5, rel=1e-3)
+
+
+def test_loadstep_without_a_turnoff_prints_nothing(tmp_path, capsys):
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    waves[f"v({STAGE}.g2)"] = waves["v(bot)"].copy()
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 1
+    assert "=" not in capsys.readouterr().out
