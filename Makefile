@@ -4,11 +4,14 @@
 
 BUILD   := build
 COSIM   := $(BUILD)/cosim
+LOGIC   := $(BUILD)/logic
 RTL     := rtl/alt3lvl_seq.sv rtl/alt3lvl_seq_cosim.sv
+LOGIC_TB := tests/rtl/alt3lvl_seq_events_tb.sv
 IVERILOG ?= iverilog
+VVP     ?= vvp
 PYTHON  ?= python3
 
-.PHONY: all cosim test steady clean
+.PHONY: all cosim test steady logic clean
 
 all: cosim
 
@@ -33,6 +36,16 @@ test: cosim
 
 steady: cosim
 	signoff sim signoff/alt3lvl.toml steady --corner tt --samples 0
+
+# Event-order testbench of the sequencer alone, with a VCD of the run
+logic: $(LOGIC)/alt3lvl_seq_events.vvp
+	$(VVP) -n $< +vcd=$(LOGIC)/alt3lvl_seq_events.vcd
+
+$(LOGIC)/alt3lvl_seq_events.vvp: $(LOGIC_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_TB) rtl/alt3lvl_seq.sv
+
+$(LOGIC):
+	mkdir -p $@
 
 clean:
 	rm -rf $(BUILD)

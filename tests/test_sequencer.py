@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# test_sequencer.py  event-order testbench of the sequencer
+# ----------------------------------------------------------------------------
+
+import functools
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KNOWN_MISSES = ROOT / "tests" / "cases" / "seq_known_misses.txt"
+
+
+def known_misses():
+    if not KNOWN_MISSES.exists():
+        return {}
+    misses = {}
+    for line in KNOWN_MISSES.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            name, _, reason = line.partition(" ")
+            misses[name] = reason.strip()
+    return misses
+
+
+@functools.cache
+def run_bench():
+    for tool in ("make", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH, and the sequencer testbench needs make and Icarus Verilog")
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        pytest.fail(f"make logic exited with {result.returncode}:\n{output}")
+    summary = re.search(r"^failures = (\d+)$", output, re.M)
+    if summary is None:
+        pytest.fail(f"the sequencer testbench printed no summary line:\n{output}")
+    cases = {name: verdict for verdict, name in re.findall(r"^(PASS|FAIL) (\S+)$", output, re.M)}
+    return output, int(summary.group(1)), cases
+
+
+def test_summary_agrees():
+    output, failures, cases = run_bench()
+    failed = [name for name, verdict in cases.items() if verdict == "FAIL"]
+    assert cases, f"the testbench reported no case:\n{output}"
+    assert (failures > 0) == bool(failed), output
+    assert re.findall(r"^failed: (\S+)$", output, re.M) == failed, output
+
+
+def test_known_misses_are_cases():
+    _, _, cases = run_bench()
+    stale = sorted(set(known_misses()) - set(cases))
+    assert not stale, f"seq_known_misses.txt names cases the testbench no longer runs: {', '.join(stale)}"
+
+
+def test_cases_pass(capsys):
+    output, _, cases = run_bench()
+    misses = known_misses()
+    with capsys.disabled():
+        for name, reason in misses.items():
+            print(f"\nknown miss {name} ({cases.get(name, 'not run')}): {reason}")
+    unexpected = [name for name, verdict in cases.items() if verdict == "FAIL" and name not in misses]
+    assert not unexpected, f"sequencer cases failed: {', '.join(unexpected)}\n{output}"
