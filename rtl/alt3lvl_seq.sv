@@ -83,15 +83,21 @@ module alt3lvl_seq #(
       next.pulse      = 1'b0;
       next.decided    = 1'b0;
       next.pre_strobe = rising;
-      // A single low reading holds the count, a second one in a row clears it.
+      // A single low reading holds the count, a second one within the count
+      // clears it. Readings are tested for a good level, so an unknown one
+      // counts as low.
       if (rising) begin
-        next.bad = !vbat_good;
-        if (!vbat_good) begin
+        if (vbat_good) begin
+          if (now.count == '0) next.bad = 1'b0;
+          if (now.count + 10'd1 >= PRECHARGE_CYCLES) begin
+            next.mode  = SOFT;
+            next.count = '0;
+            next.bad   = 1'b0;
+          end else next.count = now.count + 10'd1;
+        end else begin
           if (now.bad) next.count = '0;
-        end else if (now.count + 10'd1 >= PRECHARGE_CYCLES) begin
-          next.mode  = SOFT;
-          next.count = '0;
-        end else next.count = now.count + 10'd1;
+          next.bad = 1'b1;
+        end
       end
       return next;
     end
@@ -101,8 +107,9 @@ module alt3lvl_seq #(
     // does not restart the converter.
     next.pre_strobe = 1'b0;
     if (now.decided && reg_low) begin
-      next.bad = !vbat_good;
-      if (!vbat_good && now.bad) begin
+      next.bad = 1'b1;
+      if (vbat_good) next.bad = 1'b0;
+      else if (now.bad) begin
         next.mode    = PRECHARGE;
         next.count   = '0;
         next.pulse   = 1'b0;

@@ -21,6 +21,11 @@ module alt3lvl_seq_events_tb;
   localparam real SENSOR_RESET = 2.0;
   localparam real CASE_LIMIT   = 40000.0;
   localparam int  STUCK_EDGES  = 12;
+  localparam real LIGHT_IDLE   = 1.0e6;
+
+  // Shortened counts, kept small so a case stays within a few hundred edges
+  localparam int PRECHARGE_COUNT = 4;
+  localparam int SOFT_COUNT      = 2;
 
   // ----------------------------------------------------------------------------
   // Sequencer
@@ -31,8 +36,8 @@ module alt3lvl_seq_events_tb;
   logic g0, g1, g2, g3, damp, pre_en, soft_start, sns_en, ton_start, reg_strobe, fc_strobe;
 
   alt3lvl_seq #(
-      .PRECHARGE_CYCLES(4),
-      .SOFT_PULSES     (2)
+      .PRECHARGE_CYCLES(PRECHARGE_COUNT),
+      .SOFT_PULSES     (SOFT_COUNT)
   ) dut (
       .clk       (clk),
       .rst_n     (rst_n),
@@ -155,6 +160,47 @@ module alt3lvl_seq_events_tb;
       fc_high_analog   = 1'bx;
       vbat_good_analog = 1'bx;
     end
+
+  // ----------------------------------------------------------------------------
+  // Battery
+  // ----------------------------------------------------------------------------
+  // A scripted case gives fccomp one VBAT-good reading per strobe from its
+  // script ('0', '1' or 'x') and then battery_rest. The value is set at the
+  // strobe rise, so the comparator takes it at its decision time.
+
+  bit    scripted;
+  string battery_script;
+  logic  battery_rest;
+  int    script_next, script_read;
+
+  function automatic logic reading_level(byte character);
+    if (character == "1") return 1'b1;
+    if (character == "0") return 1'b0;
+    return 1'bx;
+  endfunction
+
+  function automatic string repeat_text(string text, int count);
+    string result = "";
+    for (int i = 0; i < count; i++) result = {result, text};
+    return result;
+  endfunction
+
+  always @(posedge fc_strobe_analog)
+    if (scripted) begin
+      if (script_next < battery_script.len()) begin
+        script_read  = script_next;
+        battery_good = reading_level(battery_script[script_next]);
+        script_next  = script_next + 1;
+      end else begin
+        script_read  = -1;
+        battery_good = battery_rest;
+      end
+    end
+
+  task automatic arm_script(string readings);
+    battery_script = readings;
+    script_next    = 0;
+  endtask
 
   // Each pulse carries VFLY across VBAT/2
   always @(posedge ton_start_analog)
@@ -319,7 +365,7 @@ module alt3lvl_seq_events_tb;
 
   typedef enum int {
     ONE_ON_TIME, ONE_ZERO_STATE, AT_EDGE, FRESH, RSS, ON_TIME_END, RETURN, COMMANDS,
-    ANALOG_ON_TIME, STUCK, CASE, CHECKS
+    ANALOG_ON_TIME, STUCK, BATTERY, CASE, CHECKS
   } check_t;
 
   string case_name;
@@ -486,6 +532,108 @@ module alt3lvl_seq_events_tb;
   end
 
   // ----------------------------------------------------------------------------
+  // Precharge and brown-out checks
+  // ----------------------------------------------------------------------------
+  // VBAT-good is read at every rising edge in PRECHARGE, and in SOFT and RUN
+  // only at the edge that ends an fccomp strobe. The model follows the RTL
+  // rule: a single low reading holds the precharge count and a second one in
+  // a row clears it, and two low readings in a row while running return to
+  // PRECHARGE at that edge. A reading that is not 1 counts as low. A strict
+  // case clears the count at every low reading, as a consecutive count would.
+
+  bit  battery_checks, strict_count;
+  int  model_count, good_run, low_run, fc_strobes;
+  bit  model_low;
+  int  soft_entries, exit_index, exit_good_run, soft_pulses, last_soft_pulses;
+  int  brownouts, brownout_lows, brownout_pulses, interrupted_soft_pulses;
+  bit  brownout_in_soft, brownout_mid_pulse;
+  real exit_time, brownout_time;
+
+  localparam logic [8:0] PRECHARGE_COMMANDS = 9'b000110000;
+
+  always @(posedge fc_strobe) if (battery_checks) fc_strobes = fc_strobes + 1;
+
+  task automatic check_battery_edge(bit rising);
+    bit   was_precharge = pre_en === 1'b1;
+    bit   was_soft      = soft_start === 1'b1;
+    bit   was_pulse     = ton_start === 1'b1;
+    bit   sampled       = was_precharge ? rising : fc_strobe === 1'b1;
+    logic reading       = vbat_good;
+    int   index         = script_read;
+    bit   low           = reading !== 1'b1;
+    bit   expected      = was_precharge;
+    bit   now_precharge;
+
+    if (sampled) begin
+      low_run = low ? low_run + 1 : 0;
+      if (was_precharge) begin
+        good_run = low ? 0 : good_run + 1;
+        if (low) begin
+          if (model_low || strict_count) model_count = 0;
+        end else if (model_count + 1 >= PRECHARGE_COUNT) expected = 1'b0;
+        else model_count = model_count + 1;
+      end else if (low && model_low) expected = 1'b1;
+      model_low = low;
+    end
+
+    #(SETTLE);
+    now_precharge = pre_en === 1'b1;
+
+    if (was_precharge && !expected && now_precharge)
+      expect_true(1'b0, BATTERY, $sformatf("stayed in PRECHARGE at %0.3f ns after good reading %0d, the count was complete",
+                                           $realtime, index));
+    if (was_precharge && expected && !now_precharge)
+      expect_true(1'b0, BATTERY, $sformatf("left PRECHARGE at %0.3f ns on reading %0d (%b), before the count was complete",
+                                           $realtime, index, reading));
+    if (!was_precharge && expected && !now_precharge)
+      expect_true(1'b0, BATTERY, $sformatf("kept running at %0.3f ns after a second low reading in a row (reading %0d, %b)",
+                                           $realtime, index, reading));
+    if (!was_precharge && !expected && now_precharge)
+      expect_true(1'b0, BATTERY, $sformatf("returned to PRECHARGE at %0.3f ns on reading %0d (%b)",
+                                           $realtime, index, reading));
+
+    if (now_precharge)
+      expect_true({g0, g1, g2, g3, damp, sns_en, ton_start, soft_start, reg_strobe} === PRECHARGE_COMMANDS, BATTERY,
+                  $sformatf("commands in PRECHARGE at %0.3f ns (g0-g3 %b%b%b%b, damp %b, sns_en %b, ton_start %b, soft %b, reg_strobe %b)",
+                            $realtime, g0, g1, g2, g3, damp, sns_en, ton_start, soft_start, reg_strobe));
+
+    // Soft start entered
+    if (was_precharge && !now_precharge) begin
+      soft_entries  = soft_entries + 1;
+      exit_index    = index;
+      exit_good_run = good_run;
+      exit_time     = $realtime;
+      soft_pulses   = 0;
+      model_count   = 0;
+      expect_true(soft_start === 1'b1, BATTERY, $sformatf("PRECHARGE ended at %0.3f ns without soft start", $realtime));
+    end
+
+    // Returned to PRECHARGE
+    if (!was_precharge && now_precharge) begin
+      brownouts          = brownouts + 1;
+      brownout_time      = $realtime;
+      brownout_lows      = low_run;
+      brownout_pulses    = pulse_count;
+      brownout_in_soft   = was_soft;
+      brownout_mid_pulse = was_pulse;
+      model_count        = 0;
+      good_run           = 0;
+      if (was_soft) interrupted_soft_pulses = soft_pulses;
+    end
+
+    if (!was_precharge && !now_precharge) begin
+      if (sampled)
+        expect_true(ton_start === 1'b1, BATTERY,
+                    $sformatf("decision with reg_low at %0.3f ns started no pulse", $realtime));
+      if (was_soft && !was_pulse && ton_start === 1'b1) soft_pulses = soft_pulses + 1;
+      if (was_soft && soft_start !== 1'b1) last_soft_pulses = soft_pulses;
+    end
+  endtask
+
+  always @(clk)
+    if (battery_checks && rst_n === 1'b1 && !$isunknown(clk)) check_battery_edge(clk === 1'b1);
+
+  // ----------------------------------------------------------------------------
   // Case control
   // ----------------------------------------------------------------------------
 
@@ -512,6 +660,8 @@ module alt3lvl_seq_events_tb;
     quiet_zero_after = -1.0;
     double_at_start  = 1'b0;
     double_at_return = 1'b0;
+    scripted         = 1'b0;
+    battery_checks   = 1'b0;
 
     ramp_id          = ramp_id + 1;
     sensor_id        = sensor_id + 1;
@@ -557,6 +707,85 @@ module alt3lvl_seq_events_tb;
 
     expect_true(pulse_count == count && ended_count == count, CASE,
                 $sformatf("%0d pulses started and %0d ended, %0d expected", pulse_count, ended_count, count));
+  endtask
+
+  task automatic begin_battery_case(string name, string readings, bit strict);
+    begin_case(name);
+    scripted                = 1'b1;
+    strict_count            = strict;
+    battery_rest            = 1'b1;
+    script_read             = -1;
+    model_count             = 0;
+    model_low               = 1'b0;
+    good_run                = 0;
+    low_run                 = 0;
+    fc_strobes              = 0;
+    soft_entries            = 0;
+    exit_index              = -2;
+    exit_good_run           = 0;
+    soft_pulses             = 0;
+    last_soft_pulses        = -1;
+    brownouts               = 0;
+    brownout_lows           = 0;
+    brownout_pulses         = 0;
+    interrupted_soft_pulses = -1;
+    brownout_in_soft        = 1'b0;
+    brownout_mid_pulse      = 1'b0;
+    arm_script(readings);
+  endtask
+
+  task automatic release_reset();
+    #(HALF);
+    #(next_edge($realtime) - $realtime + HALF / 2);
+    rst_n          = 1'b1;
+    checking       = 1'b1;
+    battery_checks = 1'b1;
+  endtask
+
+  typedef enum int {SOFT_ENTRIES, BROWN_OUTS, PULSES_ENDED} goal_t;
+
+  function automatic int progress(goal_t goal);
+    case (goal)
+      SOFT_ENTRIES: return soft_entries;
+      BROWN_OUTS:   return brownouts;
+      default:      return ended_count;
+    endcase
+  endfunction
+
+  task automatic wait_for(goal_t goal, int count, real limit);
+    real deadline = $realtime + limit;
+
+    while (progress(goal) < count && $realtime < deadline) #(HALF / 4);
+    expect_true(progress(goal) >= count, CASE,
+                $sformatf("%s reached %0d of %0d by %0.3f ns", goal.name(), progress(goal), count, $realtime));
+  endtask
+
+  // Up to the next on-time command, so the battery drops inside a pulse
+  task automatic wait_on_time();
+    fork
+      @(posedge on_command);
+      #(CASE_LIMIT);
+    join_any
+    disable fork;
+    #(2 * SETTLE);
+    expect_true(on_command === 1'b1, CASE, $sformatf("no on-time by %0.3f ns", $realtime));
+  endtask
+
+  task automatic finish_pulses(int count);
+    wait_for(PULSES_ENDED, ended_count + count, CASE_LIMIT);
+    vout_low = 1'b0;
+    #(3 * HALF);
+  endtask
+
+  task automatic expect_soft_start(int entries, int good_readings);
+    expect_true(soft_entries == entries, CASE,
+                $sformatf("soft start entered %0d times, %0d expected", soft_entries, entries));
+    expect_true(exit_good_run == good_readings, CASE,
+                $sformatf("PRECHARGE ended after %0d good readings in a row, %0d expected",
+                          exit_good_run, good_readings));
+    expect_true(last_soft_pulses == SOFT_COUNT, CASE,
+                $sformatf("soft start before %0.3f ns started %0d pulses, %0d expected",
+                          $realtime, last_soft_pulses, SOFT_COUNT));
   endtask
 
   task automatic end_case(bit passed);
@@ -689,6 +918,119 @@ module alt3lvl_seq_events_tb;
     else end_case(fired[ANALOG_ON_TIME] && fired[FRESH]);
   endtask
 
+  // RESETN long before the battery. PRECHARGE must end on the last reading of
+  // the script, after good_readings good readings in a row.
+  task automatic case_early_reset(string name, string readings, bit strict, int good_readings);
+    begin_battery_case(name, readings, strict);
+    release_reset();
+    wait_for(SOFT_ENTRIES, 1, (readings.len() + 2 * PRECHARGE_COUNT) * 2 * HALF);
+    finish_pulses(4);
+    expect_true(exit_index == readings.len() - 1, CASE,
+                $sformatf("PRECHARGE ended at %0.3f ns on reading %0d, expected on reading %0d",
+                          exit_time, exit_index, readings.len() - 1));
+    expect_true(brownouts == 0, CASE, $sformatf("%0d returns to PRECHARGE", brownouts));
+    expect_soft_start(1, good_readings);
+    end_case(case_violations == 0);
+  endtask
+
+  // Low readings that are never two in a row, from the first decision after
+  // the battery drops in an on-time
+  task automatic case_brownout_single(string name);
+    begin_battery_case(name, "", 1'b0);
+    release_reset();
+    wait_for(PULSES_ENDED, 3, CASE_LIMIT);
+    wait_on_time();
+    arm_script("01010");
+    finish_pulses(6);
+    expect_true(script_next == 5, CASE, $sformatf("%0d of 5 scripted readings taken", script_next));
+    expect_true(brownouts == 0, CASE, $sformatf("%0d returns to PRECHARGE after single low readings", brownouts));
+    expect_soft_start(1, PRECHARGE_COUNT);
+    end_case(case_violations == 0);
+  endtask
+
+  // The battery drops in an on-time and stays low for many cycles
+  task automatic case_brownout_held(string name);
+    real drop_time;
+    int  drop_pulses;
+
+    begin_battery_case(name, "", 1'b0);
+    release_reset();
+    wait_for(PULSES_ENDED, 3, CASE_LIMIT);
+    wait_on_time();
+    drop_time    = $realtime;
+    drop_pulses  = pulse_count;
+    battery_rest = 1'b0;
+    wait_for(BROWN_OUTS, 1, CASE_LIMIT);
+    expect_true(brownout_lows == 2 && !brownout_mid_pulse, CASE,
+                $sformatf("returned to PRECHARGE at %0.3f ns after %0d low readings, pulse running %b",
+                          brownout_time, brownout_lows, brownout_mid_pulse));
+    expect_true(brownout_pulses == drop_pulses + 1 && ended_count == pulse_count, CASE,
+                $sformatf("%0d pulses started from the drop at %0.3f ns to the return, %0d still running",
+                          brownout_pulses - drop_pulses, drop_time, pulse_count - ended_count));
+
+    #(40 * HALF);
+    battery_rest = 1'b1;
+    wait_for(SOFT_ENTRIES, 2, CASE_LIMIT);
+    finish_pulses(3);
+    expect_true(brownouts == 1, CASE, $sformatf("%0d returns to PRECHARGE, 1 expected", brownouts));
+    expect_soft_start(2, PRECHARGE_COUNT);
+    end_case(case_violations == 0);
+  endtask
+
+  // The battery drops at the first decisions of soft start
+  task automatic case_brownout_soft_start(string name);
+    begin_battery_case(name, {repeat_text("1", PRECHARGE_COUNT), "00", repeat_text("0", 10)}, 1'b0);
+    release_reset();
+    wait_for(BROWN_OUTS, 1, CASE_LIMIT);
+    expect_true(brownout_in_soft && brownout_lows == 2 && interrupted_soft_pulses == 1, CASE,
+                $sformatf("return at %0.3f ns: in soft start %b, %0d low readings, %0d soft pulses",
+                          brownout_time, brownout_in_soft, brownout_lows, interrupted_soft_pulses));
+    wait_for(SOFT_ENTRIES, 2, CASE_LIMIT);
+    finish_pulses(3);
+    expect_true(brownouts == 1, CASE, $sformatf("%0d returns to PRECHARGE, 1 expected", brownouts));
+    expect_soft_start(2, PRECHARGE_COUNT);
+    end_case(case_violations == 0);
+  endtask
+
+  // With VOUT above VREF no fccomp strobe comes, so a drop stays unseen until
+  // the second decision with reg_low after the load returns.
+  task automatic case_brownout_light_load(string name);
+    real drop_time, resume_time;
+    int  idle_strobes, resume_pulses;
+
+    begin_battery_case(name, "", 1'b0);
+    release_reset();
+    wait_for(PULSES_ENDED, 3, CASE_LIMIT);
+    vout_low = 1'b0;
+    #(4 * HALF);
+
+    drop_time    = $realtime;
+    idle_strobes = fc_strobes;
+    battery_rest = 1'b0;
+
+    // 1 ms is longer than two pulse intervals at 20 uA
+    #(LIGHT_IDLE);
+    expect_true(brownouts == 0 && fc_strobes == idle_strobes && pre_en === 1'b0, CASE,
+                $sformatf("at light load %0d fccomp strobes and %0d returns to PRECHARGE in %0.1f us",
+                          fc_strobes - idle_strobes, brownouts, LIGHT_IDLE / 1000.0));
+
+    resume_time   = $realtime;
+    resume_pulses = pulse_count;
+    vout_low      = 1'b1;
+    wait_for(BROWN_OUTS, 1, CASE_LIMIT);
+    expect_true(brownout_lows == 2 && brownout_pulses == resume_pulses + 1, CASE,
+                $sformatf("return at %0.3f ns after %0d low readings and %0d pulses",
+                          brownout_time, brownout_lows, brownout_pulses - resume_pulses));
+    $display("    %s (measured): VBAT-good low from %0.3f ns, PRECHARGE at %0.3f ns, %0.3f ns after VOUT fell low",
+             case_name, drop_time, brownout_time, brownout_time - resume_time);
+
+    battery_rest = 1'b1;
+    wait_for(SOFT_ENTRIES, 2, CASE_LIMIT);
+    finish_pulses(3);
+    expect_soft_start(2, PRECHARGE_COUNT);
+    end_case(case_violations == 0);
+  endtask
+
   // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
@@ -733,6 +1075,26 @@ module alt3lvl_seq_events_tb;
 
     case_double_edge("g_double_edge_at_start", 1'b1);
     case_double_edge("g_double_edge_at_return", 1'b0);
+
+    // About 1 ms of low readings before the battery, with isolated highs
+    case_early_reset("h_early_reset",
+                     {repeat_text("0", 200), repeat_text("100000", 20), "1110000", repeat_text("0", 300),
+                      "10100", repeat_text("0", 400), repeat_text("1", PRECHARGE_COUNT)},
+                     1'b0, PRECHARGE_COUNT);
+    case_early_reset("h_precharge_single_low_holds",
+                     {repeat_text("0", 20), repeat_text("1", PRECHARGE_COUNT - 1), "01"}, 1'b0, 1);
+    case_early_reset("h_precharge_double_low_clears",
+                     {repeat_text("0", 20), repeat_text("1", PRECHARGE_COUNT - 1), "00",
+                      repeat_text("1", PRECHARGE_COUNT - 1), "01"}, 1'b0, 1);
+    case_early_reset("h_early_reset_toggling",
+                     {repeat_text("10", 500), "00", repeat_text("1", PRECHARGE_COUNT)}, 1'b1, PRECHARGE_COUNT);
+    case_early_reset("h_early_reset_unknown",
+                     {repeat_text("x", 500), repeat_text("1", PRECHARGE_COUNT)}, 1'b0, PRECHARGE_COUNT);
+
+    case_brownout_single("i_brownout_single_low");
+    case_brownout_held("i_brownout_held");
+    case_brownout_soft_start("i_brownout_soft_start");
+    case_brownout_light_load("i_brownout_light_load");
 
     $display("failures = %0d", failures);
     for (int i = 0; i < failed_total; i++) $display("failed: %s", failed_names[i]);
