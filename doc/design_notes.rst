@@ -247,3 +247,108 @@ edge of 40 in the first 20 us with a point in the band). The bridge now has
 a single threshold at VDD/2, and the same 20 us run then holds one on-time
 in every pulse, with at most 35 mA. The lost on-time end of note 12 shows
 the same signature but was not run again.
+
+20 The co-simulated runs are bound by their events, not by the solver
+=====================================================================
+
+The long runs were profiled on copies of the CI decks, alone or a few side
+by side. A point in an idle window costs about 2.1 Newton iterations and
+1.6 ms (quiescent deck, 30 us, with the step cap at 10 ns, 5 ns and 2.5 ns).
+The rest of the time goes to events: an evaluation and a reset of regcomp
+cost about 300 time points with their rejected steps, and a pulse about 650
+(steady, ff_cold, 2.5 V, where a pulse comes every clock period). With the
+regcomp strobe held static the same quiescent run took 17.5 s instead of
+36.5 s. A plain StrongARM, with the tail and the reset devices on the strobe
+itself, took 31.0 s. It was not adopted, because that is the form whose
+sense nodes rose to 2.75 V in note 15. The truncation control scales the
+step with the speed of a transition, so a slower edge is not expected to
+take fewer points (not tried), and only fewer transitions in sequence would
+cut them.
+
+Three settings were tried on the steady deck. KLU gives the same figures
+within the spread between runs (tt, 3.3 V: 90.30 % against 90.32 % in CI;
+ff_cold, 2.5 V: 80.80 % against 81.04 %) and saves about 18 %, so the
+co-simulated decks now use it. A looser truncation tolerance for the XSPICE
+case (xtrtol 3 or 7, against the 1 that ngspice sets) saves 26 % to 35 % but
+changes the circuit's answers. At xtrtol 7 the 433 ps steps through the
+latch regeneration turn an 11 mV input of regcomp into the wrong decision,
+and VOUT settles at 1.064 V. At xtrtol 3 the efficiency falls from 90.3 % to
+87.9 % and the largest switch voltage rises from 1.84 V to 2.23 V (tt,
+3.3 V). Halving reltol to 5e-4 moves the efficiency by 0.06 points, the
+switch voltage by 2 mV and the residual current by 0.8 mA (tt, 3.3 V), so
+the default tolerances are needed and sufficient.
+
+With KLU, and with up to seven runs side by side on this machine, the runs
+took: steady 220 s (tt, 3.3 V) and 409 s (ff_cold, 2.5 V), loadstep 485 s
+(ff_cold, 2.5 V), start-up 854 s (ff_cold, 2.5 V) and the loaded start-up
+840 s. The steady run at tt is within its 6 minutes, the ff_cold runs at
+2.5 V and both start-up runs are not. The other runs were not repeated
+outside CI.
+
+21 The flying-domain level shifters were slow at the low end of the battery range
+=================================================================================
+
+At VBAT = 2.5 V the shifters of M1 and M2 switch a latch of thick-oxide
+pfets between VSS and TOP, which is only 1.19 V to 1.31 V above ground in
+the zero state. With 0.5 um wide and 1 um long latch pfets the falling output
+took 26 ns at ss_cold and 12 ns at tt (1.19 V, scratch bench of the shifter
+alone with 10 fF loads), and the latch drew 190 nA in one state. M2 then
+turned off about 20 ns after the sensor's ZERO, so the turnoff bench left
+-5.7 mA at ss_cold and 2.5 V and the steady run -6.7 mA. The latch pfets are
+now 1 um wide and 0.5 um long. The falling output then takes 5.5 ns at
+ss_cold and 1.19 V, 2.9 ns at 1.31 V and at most 1.2 ns from 1.65 V up, the
+pull-down still wins at 3.47 V (0.25 ns at ss_cold), the static current is
+0.1 nA, and a 1.73 V step of the domain in 1 ns flips neither state
+(ss_cold and ff_cold). The turnoff bench at 2.5 V gives 9.0 ns to 13.0 ns
+from the current zero to M2 off, against 10.9 ns to 27.2 ns before.
+
+22 The early trip of the sensor cost its offset budget
+======================================================
+
+The sensor's input pair was skewed by 4 % so that it trips about 1.4 mV
+before LX crosses VSS, to cover the slow turn-off of note 21. With mismatch
+one of 30 fixed-seed samples then read the wrong sign up to 5.01 mA, against
+5 mA. With the faster shifter the skew is halved (XMA 9.8 um against 10 um).
+The sensor bench then gives at most 0.55 mA at the corners and 4.27 mA in 30
+samples, and the turnoff bench at 2.5 V leaves -2.8 mA (tt) to -3.4 mA
+(ss_cold) at 13.3 ns to 16.4 ns. Without any skew the samples give 3.55 mA
+but the residual reaches -4.1 mA (ss_cold). The steady run at ss_cold and
+2.5 V with both changes, on the drivers of the last CI run, gives 89.1 %
+against 86.0 % and a lowest turn-off current of -3.5 mA against -6.7 mA.
+
+23 Alternating VBAT-good readings ended PRECHARGE
+=================================================
+
+In the sequencer a single low VBAT-good reading held the precharge count and
+only a second low reading in a row cleared it, so readings that alternate
+high and low, as a divider sampled below about 1 V of VBAT can give, still
+added up. In the event-order testbench (tests/rtl, case
+h_early_reset_toggling) the full count of 500 ended PRECHARGE after 998
+readings, about 1 ms after reset and before the battery had risen. Unknown
+readings took the good branch of the test as well (h_early_reset_unknown). A
+second low reading anywhere within the count now clears it, and every
+reading is tested for a good level, so an unknown one counts as low. Both
+cases pass, with the other 28 cases unchanged. A brown-out in RUN is still
+read only at decisions with VOUT low, so at light load it waits for the
+second pulse request after the drop (about 0.8 ms at 20 uA, case
+i_brownout_light_load), and at no load it is not seen until pulses resume.
+
+24 LX and BOT fell to the body diodes at the end of a half state
+================================================================
+
+At the end of an S1 on-time M2 waited for M1's gate to pass a NAND threshold,
+which it reached only after LX had fallen, so LX fell 0.71 V below BOT and M1
+blocked VFLY plus that undershoot. At the end of S2 BOT fell at 2 V/ns and M3
+turned on 0.55 V below ground (commutation bench, schematic, ss_cold, 3.3 V).
+M2 now turns on from a low-threshold sense of LX through one complex gate
+without waiting for M1, because LX can fall only once M1 carries less than
+the coil current, and a pfet on G1 then turns M1 off hard. M3 turns on from a
+BOT sense that trips near 0.8 V, M0's turn-off is weaker so BOT falls at
+1.0 V/ns to 1.3 V/ns, and the M3 fallback delay is doubled to stay behind it.
+The commutation bench then gives at most 0.066 V below the rail at every
+corner and at 2.5 V, 2.9 V and 3.3 V, and at most 1.944 V on any terminal
+pair of M0 to M3 and the damper (ff_cold, the damper pfet at VDD against LX
+at -0.055 V). The steady run at ss_cold and 3.3 V gives 1.83 V against
+2.30 V (schematic). The long M3 fallback deepens the dip of its delay node
+below ground (-0.73 V against -0.44 V), which puts up to 2.6 V across the
+gate of the pfet it drives, and that node is counted in no stress figure yet.

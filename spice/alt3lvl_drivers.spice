@@ -3,8 +3,12 @@
 * ----------------------------------------------------------------------------
 * Break-before-make is made here, never in the sequencer: M0 waits for M3 off
 * and M2 on, M1 waits for the damper off and M2 off, M2 waits for M1 off.
-* M2 and M3 turn on when their drain node reaches its rail, or after a short
-* delay where the coil current does not carry it there.
+* M2 and M3 turn on while their drain node is still falling, sensed about
+* 0.8 V above its rail, because the chain into their gates is slower than
+* the last 0.8 V of the fall. A node falls only once the outgoing switch
+* carries less than the coil current, so the sensed turn-on does not wait
+* for M1 off. The delayed turn-on, for a current too small to move the node,
+* does.
 
 .subckt alt3lvl_drivers VBAT VSS VDD TOP BOT VBM LX G0C G1C G2C G3C DAMPC ZERO
 + R0 R1 R2 F0 F1 F2 G0 G1 G2 G3 DN DP
@@ -13,28 +17,22 @@
 * VDD domain: M3
 * ----------------------------------------------------------------------------
 * BOT low sense
-XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the threshold sits near 0.4 V
-XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong pull-down
+XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trips near 0.8 V, below BOT in S2 at 2.5 V (1.1 V)
+XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, so at most 4 uA flow in S2 at 2.5 V
 
 * fallback delay
-XMD31 d3 G3C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, about 3 ns per stage
-XMD32 d3 G3C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD33 g3d d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD34 g3d d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD31 d3 G3C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, 8 ns to 15 ns per stage, so later than the slow M0 turn-off (5 ns to 8 ns)
+XMD32 d3 G3C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD33 g3d d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+XMD34 g3d d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
 
-* BOT low or delay elapsed
-XMO31 xo3 botlo VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XMO32 no3 g3d xo3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XMO33 no3 botlo VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XMO34 no3 g3d VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XMO35 or3 no3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMO36 or3 no3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
-
-* enable
-XMA31 en3b G3C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
-XMA32 en3b or3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
-XMA33 en3b G3C xa3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
-XMA34 xa3 or3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down
+* enable: G3C, and BOT low or the delay elapsed
+XMA31 en3b G3C   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-off of M3
+XMA32 xa31 botlo VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMA33 en3b g3d   xa31 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+XMA34 en3b G3C   xa32 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, wide for the sensed turn-on
+XMA35 xa32 botlo VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sensed turn-on
+XMA36 xa32 g3d   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fallback, not timing critical
 
 * taper into 2.5 pF
 XMT31 a3 en3b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1
@@ -109,14 +107,16 @@ XMF15 a1 n1b TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMF16 a1 n1b BOT BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMF17 G1 a1 TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak turn-off, so LX slews over about 2 ns
 XMF18 G1 a1 BOT BOT sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4.35 pd=26.32 ps=26.32 $ fast turn-on of M1
+XMF19 G1 b2 TOP TOP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pulls M1 off hard once M2 turns on, which ends their shared conduction
 
 * ----------------------------------------------------------------------------
 * FLY domain: M2
 * ----------------------------------------------------------------------------
-* LX low sense, armed by F2
-XMLX1 lxl LX TOP TOP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=5.16 ps=5.16 $ strong, so lxl rises while LX is about 1 V above BOT
+* LX low sense, armed by F1 or F2
+XMLX1 lxl LX TOP TOP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=9.16 ps=9.16 $ low threshold, so lxl rises while LX is still 0.8 V to 1.2 V above BOT
 XMLX2 lxl LX xlx BOT sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
-XMLX3 xlx F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ open unless M2 is requested, so LX at VOUT draws no current
+XMLX3 xlx F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ open in IDLE, so LX at VOUT draws no current
+XMLX4 xlx F1 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ armed through S1 as well, so lxl is low when F2 rises
 
 * fallback delay
 XMD21 d2 F2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
@@ -124,21 +124,15 @@ XMD22 d2 F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42
 XMD23 f2d d2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
 XMD24 f2d d2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
 
-* LX low or delay elapsed
-XMO21 xo2 lxl TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XMO22 no2 f2d xo2 TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XMO23 no2 lxl BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XMO24 no2 f2d BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XMO25 or2 no2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMO26 or2 no2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
-
-* enable: F2, M1 off (G1 high) and the node condition
-XMA21 n2b F2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up, fast turn-off of M2
-XMA22 n2b G1 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
-XMA23 n2b or2 TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
-XMA24 n2b F2 xa21 BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
-XMA25 xa21 G1 xa22 BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
-XMA26 xa22 or2 BOT BOT sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down
+* enable: F2, and LX low or the delay elapsed with M1 off (G1 high)
+XMA21 n2b  F2  TOP  TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-off of M2
+XMA22 xa21 lxl TOP  TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series with the fallback pair
+XMA23 n2b  f2d xa21 TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fallback pair
+XMA24 n2b  G1  xa21 TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fallback pair
+XMA25 n2b  F2  xa22 BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, wide for the sensed turn-on
+XMA26 xa22 lxl BOT  BOT sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sensed turn-on
+XMA27 xa22 f2d xa23 BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fallback
+XMA28 xa23 G1  BOT  BOT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fallback only once M1 is off
 
 * taper into 2.5 pF
 XMF23 a2 n2b TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1
@@ -155,7 +149,7 @@ XMH1 h1 F0 VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMH2 h1 F0 VBM VBM sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
 XMH3 h2 h1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 4
 XMH4 h2 h1 VBM VBM sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper 4
-XMH5 G0 h2 VBAT VBAT sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=17.16 ps=17.16 $ weak turn-off, so TOP slews over about 2 ns
+XMH5 G0 h2 VBAT VBAT sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=12.16 ps=12.16 $ weak turn-off against M0's Miller charge, so BOT falls at about 1 V/ns
 XMH6 G0 h2 VBM VBM sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=34.32 ps=34.32 $ fast turn-on of M0
 
 * refresh of VBM from TOP while M0 is off

@@ -16,8 +16,8 @@ XMN1 x1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMN2 x2 inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MN1
 
 * latch
-XMP1 x1 x2 VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so the pull-down wins at VHI = 3.3 V
-XMP2 x2 x1 VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches MP1
+XMP1 x1 x2 VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts x1 within 3 ns at VHI = 1.3 V, still lost to the pull-down at 3.47 V
+XMP2 x2 x1 VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches MP1
 
 * output stage in the domain
 XMO1 OUT x1 VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the first driver stage
