@@ -283,7 +283,12 @@ took: steady 220 s (tt, 3.3 V) and 409 s (ff_cold, 2.5 V), loadstep 485 s
 (ff_cold, 2.5 V), start-up 854 s (ff_cold, 2.5 V) and the loaded start-up
 840 s. The steady run at tt is within its 6 minutes, the ff_cold runs at
 2.5 V and both start-up runs are not. The other runs were not repeated
-outside CI.
+outside CI. In the CI run on commit 7d59629, after the changes of notes 21
+to 24, every run took less (steady 158 s to 365 s, loadstep 211 s to
+393 s, start-up 399 s to 723 s, loaded start-up 707 s, eight runs side by
+side), and CI took 1820 s. The steady and loadstep runs at ff_cold and
+2.5 V and the start-up runs at ff_cold and the loaded one still exceed
+their budget.
 
 21 The flying-domain level shifters were slow at the low end of the battery range
 =================================================================================

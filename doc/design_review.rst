@@ -176,9 +176,9 @@ covers it now.
 
 The findings were checked on the schematic with the benches named in
 section 1. The whole-converter results come from the CI run on commit
-28c0504, after the input bridge of the sequencer was given one threshold
-(design note 19). The block-bench results come from `signoff sim` runs of
-the same benches.
+7d59629, after the driver, level-shifter and sensor changes of notes 21 to
+24. The block-bench results come from `signoff sim` runs of the same
+benches on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -187,54 +187,167 @@ the same benches.
    * - No.
      - Result
    * - R1
-     - The sensor bench (turnoff) gives 11.4 ns from the current zero to M2
-       off and -2.4 mA left at tt, 3.3 V. At the slow corners the delay is
-       24 ns to 33 ns and the residue -5 mA to -7 mA (scratch runs of the
-       same bench). In the whole converter the most negative current at an
-       M2 turn-off is -6.9 mA (ss_cold, 2.5 V) and at most -4.6 mA
-       elsewhere. vsw_steady misses only at 3.3 V at the slow corners, from
-       the LX undershoot at the end of S1 (2.30 V at ss_cold). Open.
+     - The turnoff bench gives 13.4 ns to 16.5 ns from the current zero to
+       M2 off and -2.8 mA to -3.5 mA left at 2.5 V at the four corners,
+       against the 12 ns and 3 mA of the plan. In the whole converter the
+       most negative current at an M2 turn-off is -3.6 mA (ss_cold, 2.5 V)
+       and -4.5 mA in mismatch sample 3. vsw_steady is met at every corner
+       (at most 1.90 V). Open for the 12 ns.
    * - R2
-     - The on-time bench gives 306 ns and 227 ns at tt for 2.5 V and 3.3 V,
-       +25 % to +29 % at the slow corners and -22 % to -24 % at ff_cold.
-       vfly_steady (at most 3.18 %) and vfly_step (at most 3.31 %) are met
-       at every corner, and vout_step at ff_cold and 2.5 V gives 2.66 %.
-       vout_step misses at 3.3 V at the slow corners (3.10 %). Open.
+     - vfly_steady (at most 2.68 %) and vfly_step (at most 3.10 %) are met
+       at every corner, and vout_step at ff_cold and 2.5 V gives 2.15 %.
+       vout_step misses at 3.3 V at the slow corners (3.07 %). Open.
    * - R3
-     - sensor_sign is met at every corner (worst 1.49 mA at ff_cold).
-       sensor_sign_mismatch misses in 1 of 30 samples (5.01 mA). Open.
+     - sensor_sign is met at every corner (worst 0.55 mA) and
+       sensor_sign_mismatch in all 30 samples (worst 4.27 mA).
    * - R4
-     - Soft start and fresh decisions are built. The start-up bench begins
-       at the end of precharge with VFLY 5 % above VBAT/2. startup_settle
-       is met at every corner (74.6 us to 135.1 us). startup_vsw misses at
-       3.3 V at the slow corners (2.38 V at ss_cold), from the LX undershoot
-       at the end of S1. Open.
+     - Soft start and fresh decisions are built. startup_settle is met at
+       every corner (75.6 us to 133.7 us) and startup_vsw as well (at most
+       1.92 V). The event-order testbench covers late returns to IDLE
+       (cases f_).
    * - R5
-     - VBAT-good and the 500-cycle count are built. The precharge bench
-       now holds the power stage in PRECHARGE over the ramp, and
-       precharge_vfly (at most 3.72 %) and precharge_vsw (at most 1.89 V)
-       are met at every corner. The case of reset long before the ramp is
-       no longer run by that bench and waits for the VBAT-good bench of
-       fccomp (open item vbatgood). Open.
+     - precharge_vfly (at most 3.72 %) and precharge_vsw (at most 1.89 V)
+       are met at every corner. The vbatgood bench and its row cover the
+       reset long before the ramp: no battery below 2.416 V is read as good.
+       The testbench cases h_ and i_ cover early reset and brown-out.
    * - R6
      - The regcomp bench gives a VREF kick of 0.73 mV at tt, with 200 kohm and
        2 pF filters on both inputs in addition to the 2 pF on the VREF pin.
        function_tt is met at both battery voltages.
    * - R7
-     - vout_mismatch is met in all 5 samples (1.08 % to 2.23 %). The miss
-       of sample 3 in the earlier CI run (7.42 %) came from a pulse without
-       an on-time (design note 19). The regcomp offset alone is 2.45 mV
-       sigma in 10 scratch samples, above the 5 mV (3 sigma) budget. Open.
+     - vout_mismatch is met in all 5 samples (1.29 % to 2.14 %). The regcomp
+       offset alone is 2.45 mV sigma in 10 scratch samples, above the 5 mV
+       (3 sigma) budget. Open.
    * - R8
-     - The fccomp bench gives -0.12 % at tt, 3.3 V. The first comparator
-       could not decide at ss_cold and 3.3 V; its input pair is now of
-       low-threshold pfets, and function is met there in CI (1.010 V).
+     - The fccomp bench gives -0.12 % at tt, 3.3 V, and function is met at
+       ss_cold and 3.3 V (1.010 V).
    * - R9
-     - Built in the sequencer; the reference-model testbench is not written.
+     - Built in the sequencer. The event-order testbench checks that the
+       half state follows the capacitor comparison and the kept sign; the
+       reference-model testbench is not written.
    * - R10
-     - The CPU time of each long run is in the README. Nine of 13 steady
-       runs, every loadstep run and every start-up run exceed their budget,
-       and CI took 58 minutes on eight cores (design note 18). Open.
+     - The CPU time of each long run is in the README. CI took 1820 s on
+       eight cores. Five runs exceed their budget (the ff_cold runs at
+       2.5 V and the start-up runs at ff_cold), design note 20. Open.
    * - R11
-     - efficiency at ss_hot and 2.5 V is 89.5 % (steady, schematic), and
-       at least 81.0 % at every corner.
+     - efficiency is at least 85.6 % at every corner.
+
+4 Review of the first cut
+=========================
+
+The first transistor build was run in CI at every corner and each steady
+and loadstep waveform was read pulse by pulse. The review of that build
+raised seven findings (K1 to K7), and the plan's own second review gave F1
+to F4 and Z1 to Z5. The table gives each with its failing case, severity,
+fix and the run that covers it. Figures come from the schematic; the runs
+named are `signoff sim` runs of the benches unless the CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - K1, F1
+     - In five CI runs an S1 pulse started, M1 never turned on, the zero
+       state began with no current and the coil reached -90 mA.
+     - blocking
+     - The sequencer's input bridge passed a clock edge twice (note 19);
+       it now has one threshold. The sensor's own kill of a zero state
+       with no positive current is not built (open item zero_state_kill).
+     - The steady and loadstep benches print pulses_no_ontime; 0 in every
+       run of the last CI. Testbench case g_double_edge_at_start
+       reproduces the fault with an unknown clock level.
+   * - K2, F2
+     - In four runs one pulse held two on-times, the second up to 500 ns
+       long with no new decision.
+     - blocking
+     - Same cause and fix as K1. The event-order testbench (tests/rtl)
+       runs the turn-off from 3 ns before to 3 ns after an edge with the
+       bridges' 1 ns delays, and finds no RTL fault.
+     - pulses_extra_ontime, 0 in every run of the last CI; testbench cases
+       b_, c_ and g_double_edge_at_return.
+   * - K3, F3
+     - At ss_cold and 3.3 V LX fell 0.70 V below BOT at the end of S1 and
+       BOT 0.55 V below ground at the end of S2; M1 blocked 2.31 V.
+     - blocking
+     - M2 and M3 turn on from their node senses through one gate each,
+       without waiting for the outgoing gate, and M0 turns off more slowly
+       (note 24).
+     - Commutation bench and own rows commutation_undershoot and
+       commutation_undershoot_bot at every corner and 2.5 V, 2.9 V,
+       3.3 V: at most 0.064 V and 0.123 V, and 1.944 V on any switch or
+       damper terminal pair. vsw_steady, vsw_step and startup_vsw are met
+       at every corner (at most 1.92 V).
+   * - K4, F4
+     - The precharge and start-up runs stopped at their time limit, and
+       the long runs exceeded their CPU budget.
+     - blocking
+     - Precharge on the power stage alone, start-up from the end of
+       precharge (note 17), KLU in the co-simulated decks (note 20).
+     - Every precharge and start-up row prints a figure. The CPU budget
+       per run is still missed by the ff_cold runs at 2.5 V and the
+       start-up runs (README section 2, note 20). CI took 1820 s. Open.
+   * - K5
+     - S1 pulses were counted as all pulses less the S2 pulses, so no
+       figure could show K1 or K2.
+     - margin
+     - measure.py counts the on-times of every pulse from the gate
+       waveforms and finds the coil current at every zero-current turn-off.
+     - pulses_no_ontime, pulses_extra_ontime and turnoff_min_ma, with
+       known-answer tests in tests/test_measure.py.
+   * - K6
+     - Ten scratch samples gave a regcomp offset of 2.45 mV sigma against
+       the 5 mV (3 sigma) budget.
+     - margin
+     - Not done (open item regcomp_offset).
+     - vout_mismatch is met in its 5 samples.
+   * - K7
+     - The turn-off took 24 ns to 33 ns at the slow corners, and the skew
+       that advanced the trip cost sensor_sign_mismatch (5.01 mA).
+     - blocking
+     - The delay was in the flying-domain level shifter at low VFLY, now
+       4 times stronger in its latch (note 21); the skew is halved
+       (note 22).
+     - Turnoff bench at 2.5 V: 13.4 ns to 16.5 ns, -2.8 mA to -3.5 mA.
+       sensor_sign_mismatch 4.27 mA in 30 samples, met.
+   * - Z1
+     - A zero state entered with no current, ended only after a blanking
+       of about 38 ns, still reached -8 mA to -10 mA.
+     - blocking
+     - The limit is a current: no M2 turn-off below -5 mA. The kill is
+       not built (zero_state_kill).
+     - turnoff_min_ma in every steady and loadstep run.
+   * - Z2
+     - The damper pfet, gate at VDD while off, saw 2.44 V at ff_cold with
+       LX at -0.55 V, and no stress figure counted it.
+     - blocking
+     - The undershoot is held to 0.064 V (K3), so the damper pfet sees at
+       most 1.944 V with its existing drive.
+     - The commutation bench counts the damper. The whole-converter stress
+       figures still count M0 to M3 only (open item stress_all_devices).
+   * - Z3
+     - A kill armed from an earlier sensor enable would abort every S2
+       pulse or cut M2 at full current after S1.
+     - blocking
+     - The kill, when built, counts its blanking from the zero-state
+       command.
+     - Not built (zero_state_kill).
+   * - Z4
+     - With reset long before the battery, VBAT-good read from an
+       unrefreshed divider could end PRECHARGE before the ramp.
+     - margin
+     - A second low reading within the count now clears it and an
+       unknown reading counts as low (note 23).
+     - vbatgood bench and own row vbatgood_low at every corner, 2.5 V and
+       3.3 V: the lowest battery read as good is 2.416 V. Testbench cases
+       h_ (early reset) and i_ (brown-out).
+   * - Z5
+     - 45 long runs of 6 minutes did not fit the CI budget on 8 or 2
+       cores.
+     - margin
+     - KLU, and the analysis time of every run recorded in the README.
+     - README section 2. Open, as for K4.

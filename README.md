@@ -40,72 +40,73 @@ block output passes a kit buffer before its adc_bridge.
 ## 2 Results
 
 The figures below come from the `signoff run signoff/alt3lvl.toml` of the
-CI run on commit 28c0504 (`.ci/run` in a clean clone with an empty HOME,
+CI run on commit 7d59629 (`.ci/run` in a clean clone with an empty HOME,
 eight cores), made in ngspice on the schematic (no layout is drawn yet),
-with the SystemVerilog sequencer co-simulated through d_cosim. An earlier
-`signoff run` on commit 0e5252f, which holds the same circuits and benches,
-gave the same figures. The CI log prints the full table.
+with the SystemVerilog sequencer co-simulated through d_cosim. The CI log
+prints the full table.
 
 | Row | Corner, VBAT | Figure | Limit | Status |
 |---|---|---|---|---|
 | precharge_vfly | all corners | 2.79 % to 3.72 % | at most 5 % | met |
 | precharge_vsw | all corners | 1.71 V to 1.89 V | at most 1.98 V | met |
-| startup_settle | all corners | 74.6 us to 135.1 us | at most 200 us | met |
-| startup_vsw | tt 3.3 V / worst ss_cold 3.3 V | 1.90 V / 2.38 V | at most 1.98 V | missed at ss 3.3 V |
-| startup_settle_load | tt, 2.5 V, 2 mA | 114.7 us | at most 200 us | met |
-| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0009 V / 1.0029 V | 0.97 V to 1.03 V | met |
-| function | all corners | 0.9997 V to 1.0102 V | 0.97 V to 1.03 V | met |
-| efficiency | all corners | 81.0 % (ff_cold 2.5 V) to 90.3 % | at least 78 % | met |
-| vout_steady | all corners | 0.89 % to 2.83 % | at most 3 % | met |
-| vfly_steady | all corners | 1.29 % to 3.18 % | at most 5 % | met |
-| vsw_steady | tt / worst ss_cold 3.3 V | 1.84 V / 2.30 V | at most 1.98 V | missed at ss 3.3 V |
-| vout_mismatch | tt, 3.3 V, 5 samples | 1.08 % to 2.23 % | at most 3 % | met |
-| vfly_mismatch | tt, 3.3 V, 5 samples | 2.30 % to 3.01 % | at most 5 % | met |
-| vout_step | tt / worst ss_hot 3.3 V | 1.18 % to 1.88 % / 3.10 % | at most 3 % | missed at ss 3.3 V |
-| vfly_step | all corners | 1.41 % to 3.31 % | at most 5 % | met |
-| vsw_step | tt / worst ss_cold 3.3 V | 1.84 V / 2.31 V | at most 1.98 V | missed at ss 3.3 V |
+| startup_settle | all corners | 75.6 us to 133.7 us | at most 200 us | met |
+| startup_vsw | all corners | 1.74 V to 1.92 V | at most 1.98 V | met |
+| startup_settle_load | tt, 2.5 V, 2 mA | 115.7 us | at most 200 us | met |
+| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0010 V / 1.0030 V | 0.97 V to 1.03 V | met |
+| function | all corners | 1.0001 V to 1.0103 V | 0.97 V to 1.03 V | met |
+| efficiency | all corners | 85.6 % (ff_cold 2.5 V) to 91.6 % | at least 78 % | met |
+| vout_steady | all corners | 0.89 % to 2.82 % | at most 3 % | met |
+| vfly_steady | all corners | 1.25 % to 2.68 % | at most 5 % | met |
+| vsw_steady | all corners | 1.72 V to 1.90 V | at most 1.98 V | met |
+| vout_mismatch | tt, 3.3 V, 5 samples | 1.29 % to 2.14 % | at most 3 % | met |
+| vfly_mismatch | tt, 3.3 V, 5 samples | 1.49 % to 2.79 % | at most 5 % | met |
+| vout_step | tt / worst ss_hot 3.3 V | 1.16 % to 1.90 % / 3.07 % | at most 3 % | missed at ss 3.3 V |
+| vfly_step | all corners | 1.37 % to 3.10 % | at most 5 % | met |
+| vsw_step | all corners | 1.72 V to 1.90 V | at most 1.98 V | met |
 | quiescent | tt, 3.0 V | 0.93 uW | at most 6 uW | met |
-| sensor_sign | all corners | 1.05 mA to 1.49 mA | at most 5 mA | met |
-| sensor_sign_mismatch | tt, 30 samples | 0.07 mA to 5.01 mA | at most 5 mA | missed in 1 |
+| sensor_sign | all corners | 0.47 mA to 0.55 mA | at most 5 mA | met |
+| sensor_sign_mismatch | tt, 30 samples | 0.08 mA to 4.27 mA | at most 5 mA | met |
+| commutation_undershoot | all corners, 2.5/2.9/3.3 V | 0.024 V to 0.064 V | at most 0.2 V | met (own row) |
+| commutation_undershoot_bot | all corners, 2.5/2.9/3.3 V | 0.022 V to 0.123 V | at most 0.2 V | met (own row) |
+| vbatgood_low | all corners, 2.5/3.3 V | 2.416 V to 2.440 V | at least 2.3 V | met (own row) |
 
-Both half states are used at tt: the steady run at 2.5 V has 16 S1 and 21
-S2 pulses in its window (50 us to 150 us), the run at 3.3 V 9 of each. The
-on-times of every pulse of every steady, loadstep and start-up run of the
-table were counted from the gate waveforms of the 0e5252f run with a
-scratch script (not yet
-part of the measurement): no pulse is without an on-time and none holds
-two, and the coil current at the zero-current turn-off of M2 is above
--5 mA everywhere except at ss_cold 2.5 V (-6.9 mA at worst). Before the fix
-of doc/design_notes.rst note 19, such pulses caused most of the misses at
-the corners. The rows still missed, with their worst figure and reason,
-are listed in signoff/pending.
+The efficiency stretch goal (85 %) is met at every corner as well. Both half
+states are used at tt: the steady run at 3.3 V has 9 S1 and 9 S2 pulses in
+its window (50 us to 150 us). The steady and loadstep benches count the
+on-times of every pulse from the gate waveforms: no pulse is without an
+on-time and none holds two in any run, and the coil current at the
+zero-current turn-off of M2 is -3.6 mA at worst (ss_cold, 2.5 V; -4.5 mA in
+mismatch sample 3). The rows still missed, with their worst figure and
+reason, are listed in signoff/pending.
 
 The precharge bench holds the power stage in PRECHARGE over the battery
 ramp without the clock, and the start-up benches begin where precharge
-ends (note 17).
+ends (note 17). The commutation bench runs the power stage alone with the
+coil preloaded to 50 mA and 5 mA at the end of each half state, and the
+vbatgood bench ramps the battery from 0 V into fccomp alone.
 
 CPU time of the long runs, as the ngspice analysis time that each run
-prints (analysis_s), in the same CI run with eight runs sharing eight
-cores:
+prints, in the same CI run with eight runs sharing eight cores:
 
 | Bench | Window | Runs | Analysis time | Sum | Budget per run |
 |---|---|---|---|---|---|
-| steady | 150 us | 13 | 319 s to 746 s | 5394 s | 6 min |
-| loadstep | 200 us | 8 | 374 s to 687 s | 3926 s | 6 min |
-| quiescent | 200 us | 1 | 276 s | 276 s | 6 min |
-| precharge | 800 us, power stage only | 8 | 1.0 s to 2.1 s | 13 s | 6 min |
-| startup | 250 us | 8 | 915 s to 1488 s | 8883 s | 10 min |
-| startup_load | 250 us | 1 | 1286 s | 1286 s | 10 min |
+| steady | 150 us | 13 | 158 s to 365 s | 2778 s | 6 min |
+| loadstep | 200 us | 8 | 211 s to 393 s | 2176 s | 6 min |
+| quiescent | 200 us | 1 | 176 s | 176 s | 6 min |
+| precharge | 800 us, power stage only | 8 | 1 s | 7 s | 6 min |
+| startup | 250 us | 8 | 399 s to 723 s | 4180 s | 10 min |
+| startup_load | 250 us | 1 | 707 s | 707 s | 10 min |
+| vbatgood | 470 us to 660 us, fccomp only | 8 | 124 s to 183 s | 1219 s | 6 min |
 
-The whole CI run took 3472 s on eight cores against the 40 minutes aimed
-at, and its long runs add up to 19 800 s of analysis time. On a machine of
-two cores the same runs would take about 165 minutes at the per-point cost
-seen with eight runs side by side, and about 100 minutes at the cost of a
-run alone (about 0.6 times as much), so CI may exceed its 120-minute limit
-there. Nine of the 13 steady runs, every loadstep run and every start-up
-run exceed their budget. The points fall about equally on the 10 ns step cap, the
-regulation comparator's evaluation and reset at each clock edge, and the
-commutations of each pulse (note 18).
+The whole CI run took 1820 s on eight cores, within the 40 minutes aimed
+at, and the runs above add up to 11 243 s of analysis time. On a machine of
+two cores these runs would take about 94 minutes, inside CI's 120-minute
+limit.
+Five runs still exceed their budget: steady (365 s) and loadstep (393 s) at
+ff_cold and 2.5 V, and the start-up runs at ff_cold (723 s at 2.5 V, 670 s
+at 3.3 V) and the loaded start-up (707 s). The co-simulated decks use KLU,
+and the integration tolerances cannot be loosened without changing the
+circuit's answers (note 20).
 
 ## 3 Use
 
@@ -124,7 +125,8 @@ voltage (vfly_mean_v) and its largest error from VBAT/2 (vfly_err_pct), at
 python3 -m pip install numpy pytest && make steady
 ```
 
-The tests of the measurement code:
+The tests of the measurement code and the event-order testbench of the
+sequencer (Icarus, also `make logic`):
 
 ```
 python3 -m pip install numpy pytest && make test
@@ -141,5 +143,5 @@ CI (`.ci/run`) installs its packages, builds the sequencer, runs the tests and
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks and the waveform measurement (measure.py) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests, with their inputs in tests/cases |
+| tests/ | pytest tests, the sequencer testbench in tests/rtl, and test inputs in tests/cases |
 | doc/ | design review and design notes |
