@@ -357,3 +357,20 @@ at -0.055 V). The steady run at ss_cold and 3.3 V gives 1.83 V against
 2.30 V (schematic). The long M3 fallback deepens the dip of its delay node
 below ground (-0.73 V against -0.44 V), which puts up to 2.6 V across the
 gate of the pfet it drives, and that node is counted in no stress figure yet.
+
+25 BOT dips below ground as M3 turns off at the start of S2
+===========================================================
+
+With the damper's devices added to the stress figure (scratch change of
+measure.py, not kept), the steady and loadstep runs at ff_cold give 2.07 V
+at 3.3 V and 2.00 V at 2.5 V against 1.98 V, where M0 to M3 alone give 1.90 V
+(schematic, `signoff sim` of steady, loadstep and precharge at ff_cold on
+commit 9279f8b). At the start of an S2 pulse M2 is already on and M3 turns
+off before M0 turns on. The falling gate of M3 pulls BOT, and LX with it
+through M2, to -0.18 V through M3's gate-drain capacitance while no switch
+holds BOT, so the damper pfet, whose well and off-state gate sit at VDD
+(1.89 V), sees 2.07 V. The damper nfet's gate also rises to 2.00 V above its
+substrate from LX coupling. Precharge is unchanged (1.89 V). The fix is not
+made yet: BOT needs a hold during the dead time of S2's start, or a slower
+M3 turn-off. The rows vsw_steady and vsw_step still count M0 to M3 only,
+and the open item stress_all_devices in signoff/pending records the miss.

@@ -328,7 +328,9 @@ named are `signoff sim` runs of the benches unless the CI run is named.
      - The undershoot is held to 0.064 V (K3), so the damper pfet sees at
        most 1.944 V with its existing drive.
      - The commutation bench counts the damper. The whole-converter stress
-       figures still count M0 to M3 only (open item stress_all_devices).
+       figures still count M0 to M3 only; counted there, the damper pfet
+       sees 2.07 V at ff_cold from a BOT dip at the start of S2 (note 25,
+       open item stress_all_devices).
    * - Z3
      - A kill armed from an earlier sensor enable would abort every S2
        pulse or cut M2 at full current after S1.
