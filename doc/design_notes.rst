@@ -374,3 +374,40 @@ substrate from LX coupling. Precharge is unchanged (1.89 V). The fix is not
 made yet: BOT needs a hold during the dead time of S2's start, or a slower
 M3 turn-off. The rows vsw_steady and vsw_step still count M0 to M3 only,
 and the open item stress_all_devices in signoff/pending records the miss.
+
+26 The pulses, not the idle windows, hold the CPU time of the long runs
+=======================================================================
+
+The accepted time points of two CI decks were counted half period by half
+period (`signoff sim` of startup and loadstep at ff_cold and 2.5 V on commit
+6d144be, three runs side by side). The start-up run took 739 s for 152 000
+points and 197 pulses. A half period in which a pulse starts holds about 520
+points, the next one about 180, an idle one about 115, and the 10 ns step
+cap alone sets 50. The pulses therefore hold 93 % of the points, and the
+idle windows 7 %. The loadstep run took 392 s for 84 000 points, 68 % of
+them in its 80 pulses. Inside a pulse the points gather at the pulse start
+(150 to 225 points over 22 ns), the on-time end (about 160 over 35 ns), the
+zero-current turn-off (about 100 over 13 ns) and the edge that follows
+(about 100), with steps of 5 ps to 20 ps. In an 8 us scratch run with every
+node saved (the loadstep deck at 2 mA throughout, ff_cold, 2.5 V), the node
+with the fastest slew at steps under 100 ps lay in the drivers for 24 % of
+those steps, in the power stage's own nodes for 17 %, on the top-level nets
+between the blocks for 17 %, inside the kit buffers for 6 %, and in
+regcomp, the sensor, fccomp and the level shifters for 7 % to 8 % each, so
+no single block holds the points and no cut in one block brings the
+start-up run down by the 20 % it needs.
+
+A 20 us scratch copy of the loadstep deck at 2 mA throughout took 70 s for
+13 654 accepted and 4 935 rejected points with 86 220 Newton iterations,
+73 % of the time in loading the devices. Raising itl4 to 40 and setting
+bypass to 0 gave the same counts and 68 s, so no step is rejected for a
+Newton failure and the rejections come from the truncation control. With
+notes 18 and 20 this is the third attempt at the CPU budget. The start-up
+runs at ff_cold and the loaded start-up stay above 10 minutes, and the
+steady and loadstep runs at ff_cold and 2.5 V above 6 minutes; the open item
+cpu_budget in signoff/pending records them. The windows of the architecture
+are kept: the loadstep run shows why, since at 2 mA, ff_cold and 2.5 V VOUT
+is still falling 60 us after the step (lowest 0.9852 V from 65 us to
+70 us, 0.9785 V from 125 us to 130 us) because pulses come at most once
+per period (open item pulse_rate), so a shorter step would give a better
+figure.

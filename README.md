@@ -106,7 +106,9 @@ Five runs still exceed their budget: steady (365 s) and loadstep (393 s) at
 ff_cold and 2.5 V, and the start-up runs at ff_cold (723 s at 2.5 V, 670 s
 at 3.3 V) and the loaded start-up (707 s). The co-simulated decks use KLU,
 and the integration tolerances cannot be loosened without changing the
-circuit's answers (note 20).
+circuit's answers (note 20). The pulses hold 93 % of the time points of the
+start-up run at ff_cold, spread over every block (note 26), so the open item
+cpu_budget in signoff/pending records the five runs.
 
 ## 3 Use
 
