@@ -86,25 +86,27 @@ coil preloaded to 50 mA and 5 mA at the end of each half state, and the
 vbatgood bench ramps the battery from 0 V into fccomp alone.
 
 CPU time of the long runs, as the ngspice analysis time that each run
-prints, in the same CI run with eight runs sharing eight cores:
+prints, in the CI run on commit fbe6ad0 with eight runs sharing eight cores
+and a few short layout and block jobs alongside:
 
 | Bench | Window | Runs | Analysis time | Sum | Budget per run |
 |---|---|---|---|---|---|
-| steady | 150 us | 13 | 158 s to 365 s | 2778 s | 6 min |
-| loadstep | 200 us | 8 | 211 s to 393 s | 2176 s | 6 min |
-| quiescent | 200 us | 1 | 176 s | 176 s | 6 min |
+| steady | 150 us | 13 | 160 s to 374 s | 2867 s | 6 min |
+| loadstep | 200 us | 8 | 212 s to 437 s | 2307 s | 6 min |
+| quiescent | 200 us | 1 | 193 s | 193 s | 6 min |
 | precharge | 800 us, power stage only | 8 | 1 s | 7 s | 6 min |
-| startup | 250 us | 8 | 399 s to 723 s | 4180 s | 10 min |
-| startup_load | 250 us | 1 | 707 s | 707 s | 10 min |
-| vbatgood | 470 us to 660 us, fccomp only | 8 | 124 s to 183 s | 1219 s | 6 min |
+| startup | 250 us | 8 | 410 s to 771 s | 4383 s | 10 min |
+| startup_load | 250 us | 1 | 739 s | 739 s | 10 min |
+| vbatgood | 470 us to 660 us, fccomp only | 8 | 126 s to 194 s | 1284 s | 6 min |
 
-The whole CI run took 1820 s on eight cores, within the 40 minutes aimed
-at, and the runs above add up to 11 243 s of analysis time. On a machine of
-two cores these runs would take about 94 minutes, inside CI's 120-minute
-limit.
-Five runs still exceed their budget: steady (365 s) and loadstep (393 s) at
-ff_cold and 2.5 V, and the start-up runs at ff_cold (723 s at 2.5 V, 670 s
-at 3.3 V) and the loaded start-up (707 s). The co-simulated decks use KLU,
+The whole CI run took 1891 s on eight cores, within the 40 minutes aimed
+at, and the runs above add up to 11 780 s of analysis time. On a machine of
+two cores these runs would take about 98 minutes, inside CI's 120-minute
+limit. In the CI run on commit 7d59629, with nothing alongside, the same
+runs took 2 % to 10 % less.
+Five runs exceed their budget: steady (374 s) and loadstep (437 s) at
+ff_cold and 2.5 V, and the start-up runs at ff_cold (771 s at 2.5 V, 700 s
+at 3.3 V) and the loaded start-up (739 s). The co-simulated decks use KLU,
 and the integration tolerances cannot be loosened without changing the
 circuit's answers (note 20). The pulses hold 93 % of the time points of the
 start-up run at ff_cold, spread over every block (note 26), so the open item
