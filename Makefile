@@ -10,10 +10,11 @@ LOGIC_TB := tests/rtl/alt3lvl_seq_events_tb.sv
 IVERILOG ?= iverilog
 VVP     ?= vvp
 PYTHON  ?= python3
+GDS     := $(BUILD)/gds
 
-.PHONY: all cosim test steady logic clean
+.PHONY: all cosim gds test steady logic clean
 
-all: cosim
+all: cosim gds
 
 cosim: $(COSIM)/alt3lvl_seq.vvp $(COSIM)/alt3lvl_seq_settled.vvp $(COSIM)/alt3lvl_seq_precharged.vvp
 
@@ -30,6 +31,14 @@ $(COSIM)/alt3lvl_seq_precharged.vvp: $(RTL) | $(COSIM)
 
 $(COSIM):
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Drawn layouts
+# ----------------------------------------------------------------------------
+gds: $(GDS)/alt3lvl_lvlshift.gds $(GDS)/alt3lvl_fccomp.gds
+
+$(GDS)/%.gds: layout/%.py layout/sky130_devices.py
+	$(PYTHON) $< $@
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

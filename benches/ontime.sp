@@ -13,15 +13,18 @@ Vsdd     vdd      vdd_dut  0
 Vbat     vbat_src 0        {vbat}
 Vsbat    vbat_src vbat_dut 0
 
-Vref     vref_src 0        1.0
+* VREF drops to 0.1 V before the fourth pulse, so its ramp would end at once
+* and DONE shows the minimum on-time.
+Vref     vref_src 0        pwl(0 1.0 5.8u 1.0 5.9u 0.1)
 Rref     vref_src vref     10k
 Cref     vref     0        2p
 
 * ----------------------------------------------------------------------------
 * Start and soft start
 * ----------------------------------------------------------------------------
-* Three pulses of 1 us, 1 us apart. The first wakes the cell, the second is
-* the normal on-time, and SOFT is raised before the third.
+* Four pulses of 1 us, 1 us apart. The first wakes the cell, the second is
+* the normal on-time, SOFT is raised before the third, and the fourth runs
+* with VREF at 0.1 V.
 Vstart   start_src 0       pulse(0 {vdd} 0.5u 2n 2n 998n 2u)
 Rstart   start_src start_in 1k
 Xstart   start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
@@ -45,7 +48,7 @@ Xdut     vbat_dut 0 vdd_dut vref start soft iton done alt3lvl_ontime
 Xload    done     0 0 vdd vdd done_buf sky130_fd_sc_hd__buf_2
 
 .save v(start) v(soft) v(done) v(vdd_src) v(vbat_src) i(Vsdd) i(Vsbat)
-.tran 1n 6.5u 0 2n
+.tran 1n 8.5u 0 2n
 
 .control
 run
@@ -66,6 +69,11 @@ meas tran d_soft when v(done)=$&half rise=3
 let ton_soft_ns = (d_soft - s_soft) * 1e9
 echo ton_soft_ns = $&ton_soft_ns
 
+* minimum on-time
+meas tran s_min when v(start)=$&half rise=4
+meas tran d_min when v(done)=$&half rise=4
+let ton_min_ns = (d_min - s_min) * 1e9
+echo ton_min_ns = $&ton_min_ns
 * energy over the whole period of the normal pulse
 meas tran q_bat integ i(Vsbat) from=2u to=4u
 meas tran q_dd  integ i(Vsdd)  from=2u to=4u

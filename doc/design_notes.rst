@@ -411,3 +411,58 @@ is still falling 60 us after the step (lowest 0.9852 V from 65 us to
 70 us, 0.9785 V from 125 us to 130 us) because pulses come at most once
 per period (open item pulse_rate), so a shorter step would give a better
 figure.
+
+27 A sensor kill with a short blanking turned M2 off at full current
+=====================================================================
+
+A zero state that has seen no positive current should be ended by the
+sensor itself, because the coil current then falls at about 0.21 mA/ns. The
+kill tried here enabled the zero latch's set path from a slow inverter on
+the sensor's blanking node, with the blanking shortened from about 25 ns to
+10 ns and the sensor's bias enabled from the pulse start, so that only the
+input switch waited for the zero-state command. In a block bench of the power
+stage, bias and sensor (no current at the zero-state command, M2 closing and
+the damper opening), the kill held the coil current at -2.3 mA to -4.4 mA
+at every corner and at 2.5 V and 3.3 V, with the kill 12 ns to 24 ns after
+the command, and the ordinary zero-current turn-off kept its residual
+current (-2.9 mA to -3.5 mA). In the whole converter (`signoff sim` of
+steady at every corner, not kept) every pulse lost its zero state early: M2
+turned off with 10 mA to 33 mA still flowing, the efficiency fell to 59 %
+to 80 % and the switch stress rose to 2.31 V. The block bench never puts the
+on-time's LX on the sensor input, but the converter does: the input switch
+closes while LX still sits at VBAT/2 after S1, or at VBAT - VFLY after S2,
+and the sensor is not valid again within 10 ns. The kill is therefore not
+built in. It needs a blanking that ends on the commutation itself (LX below
+BOT, which the drivers already sense) rather than on a fixed time, and a
+block bench that drives LX from the on-time level into the zero state.
+
+The minimum on-time is built: DONE of the on-time block is blanked for 70 ns
+to 140 ns after START (ontime bench, every corner, 2.5 V and 3.3 V), just
+under the soft-start on-time of each corner, so a half state always conducts
+before the zero state.
+
+28 The level shifter and fccomp are drawn
+=========================================
+
+Both cells are drawn by klayout.db scripts under layout/ on a shared module
+of device generators (layout/sky130_devices.py), and both are DRC clean in
+the kit's KLayout deck and in Magic's full rules and match their schematics
+in netgen. The level shifter (11.5 um x 14.9 um) has its two halves mirrored,
+the thick-oxide pfets in an n-well at VHI that also rings the deep n-well of
+the output nfets, and the 1.8 V input inverter in its own n-well. fccomp
+(174 um x 190 um) has its comparator pairs and mirrors interdigitated with
+dummies, and the eight divider units in a 2 x 4 common-centroid array inside
+a ring of 16 dummy units.
+
+The first floor plan of fccomp brought every riser to the right edge of the
+rows, so the divider taps ran 150 um to 215 um of metal2. The 5/12 divider
+then carried about 46 fF, the threshold error was +0.76 % to +0.99 % and
+VBAT-good never rose in the bench. With the comparator at the left ends of
+the rows and each riser at the median of its pins, the extracted error is
+-0.08 % to +0.04 % against -0.20 % to 0.00 % on the schematic (fccomp bench,
+every corner). About 16 fF still loads the 5/12 divider, so VBAT-good reads
+2.445 V to 2.457 V on the extracted cell against 2.410 V to 2.425 V on the
+schematic. The extracted level shifter takes 3.28 ns (ff_cold) to 7.44 ns
+(ss_cold) at a 1.19 V domain against the 3 ns budget, because its latch
+pfets are too weak at a low domain voltage; the schematic gave 5.5 ns at
+ss_cold (note 21).

@@ -256,8 +256,10 @@ named are `signoff sim` runs of the benches unless the CI run is named.
        state began with no current and the coil reached -90 mA.
      - blocking
      - The sequencer's input bridge passed a clock edge twice (note 19);
-       it now has one threshold. The sensor's own kill of a zero state
-       with no positive current is not built (open item zero_state_kill).
+       it now has one threshold. The on-time block blanks its end for
+       70 ns to 140 ns, a minimum on-time (note 27). The sensor's own kill
+       of a zero state with no positive current is not built (open item
+       zero_state_kill).
      - The steady and loadstep benches print pulses_no_ontime; 0 in every
        run of the last CI. Testbench case g_double_edge_at_start
        reproduces the fault with an unknown clock level.
@@ -290,7 +292,8 @@ named are `signoff sim` runs of the benches unless the CI run is named.
        precharge (note 17), KLU in the co-simulated decks (note 20).
      - Every precharge and start-up row prints a figure. The CPU budget
        per run is still missed by the ff_cold runs at 2.5 V and the
-       start-up runs (README section 2, note 20). CI took 1820 s. Open.
+       start-up runs (README section 2, notes 20 and 26, open item
+       cpu_budget). CI took 1891 s on fbe6ad0. Open.
    * - K5
      - S1 pulses were counted as all pulses less the S2 pulses, so no
        figure could show K1 or K2.
@@ -337,7 +340,10 @@ named are `signoff sim` runs of the benches unless the CI run is named.
      - blocking
      - The kill, when built, counts its blanking from the zero-state
        command.
-     - Not built (zero_state_kill).
+     - Not built (zero_state_kill). A kill 10 ns after the command held
+       -4.4 mA in a block bench but cut M2 at 10 mA to 33 mA in the
+       steady runs, because the on-time's LX was still on the sensor
+       input (note 27).
    * - Z4
      - With reset long before the battery, VBAT-good read from an
        unrefreshed divider could end PRECHARGE before the ramp.

@@ -70,7 +70,21 @@ XMld   loadd  loadd  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 XMlm   first  loadd  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMld
 
 * output stage, DONE pulled up hard when the ramp passes VREF
-XMo    DONE   first  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rising edge into one buffer
+XMo    DONE   first  ready_s VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rising edge into one buffer
+XMob   ready_s hold  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series with XMo, open during the blanking
+
+* ----------------------------------------------------------------------------
+* Minimum on-time
+* ----------------------------------------------------------------------------
+* DONE is blanked for 70 ns to 140 ns after START (ontime bench), just under
+* the soft-start on-time, so a half state always conducts and the zero state
+* starts with a few milliamperes. The delay is a weak pull-up into a gate
+* capacitor, cleared at once when START falls.
+XMbp   delay  start_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak charge, sets the blanking
+XMbn   delay  start_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast clear
+XMbc   VSS    delay   VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate capacitor, about 260 fF
+XMhp   hold   delay   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
+XMhn   hold   delay   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
 * defined state while the bias is off
 XMih   ITON   START  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, shuts the mirrors off at once

@@ -79,6 +79,17 @@ zero-current turn-off of M2 is -3.6 mA at worst (ss_cold, 2.5 V; -4.5 mA in
 mismatch sample 3). The rows still missed, with their worst figure and
 reason, are listed in signoff/pending.
 
+The level shifter and fccomp are drawn (layout/, built by `make gds`) and
+signed off in their own configurations, signoff/alt3lvl_lvlshift.toml and
+signoff/alt3lvl_fccomp.toml, whose rows run on the extracted cells. DRC
+(KLayout and Magic) and LVS (netgen) pass for both. The fccomp threshold
+error is -0.08 % to +0.04 % at the four corners against 0.5 %, and the level
+shifter takes 3.28 ns (ff_cold) to 7.44 ns (ss_cold) at a 1.19 V domain
+against its 3 ns budget, which stays open in signoff/pending (design note
+28). The whole-converter benches still simulate the schematics of both.
+
+![fccomp layout](doc/alt3lvl_fccomp.png) ![level shifter layout](doc/alt3lvl_lvlshift.png)
+
 The precharge bench holds the power stage in PRECHARGE over the battery
 ramp without the clock, and the start-up benches begin where precharge
 ends (note 17). The commutation bench runs the power stage alone with the
