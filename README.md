@@ -114,7 +114,10 @@ The whole CI run took 1891 s on eight cores, within the 40 minutes aimed
 at, and the runs above add up to 11 780 s of analysis time. On a machine of
 two cores these runs would take about 98 minutes, inside CI's 120-minute
 limit. In the CI run on commit 7d59629, with nothing alongside, the same
-runs took 2 % to 10 % less.
+runs took 2 % to 10 % less. In the CI run on commit a3aba1f they took
+20 % to 30 % more (start-up at ff_cold 968 s, 14 972 s in all), the
+fccomp-only vbatgood runs as much as the others, and CI took 2547 s, over
+the 40 minutes aimed at.
 Five runs exceed their budget: steady (374 s) and loadstep (437 s) at
 ff_cold and 2.5 V, and the start-up runs at ff_cold (771 s at 2.5 V, 700 s
 at 3.3 V) and the loaded start-up (739 s). The co-simulated decks use KLU,
@@ -126,8 +129,9 @@ cpu_budget in signoff/pending records the five runs.
 ## 3 Use
 
 The tools below must be installed: ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog 13, Python 3 with numpy and pytest, the sky130A PDK under
-$PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of
+Verilog 13, Python 3 with numpy, pytest and KLayout's Python module
+(klayout, for `make gds`), Magic and netgen (used by signoff for LVS), the
+sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
@@ -147,7 +151,8 @@ sequencer (Icarus, also `make logic`):
 python3 -m pip install numpy pytest && make test
 ```
 
-CI (`.ci/run`) installs its packages, builds the sequencer, runs the tests and
+CI (`.ci/run`) installs its packages, builds the sequencer and the drawn
+layouts (`make gds`), runs the tests and
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## 4 Layout of the repository
@@ -155,8 +160,9 @@ CI (`.ci/run`) installs its packages, builds the sequencer, runs the tests and
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per leaf cell, and the parents alt3lvl_power.spice and alt3lvl.spice |
+| layout/ | klayout.db scripts of the drawn cells and their shared device generators |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks and the waveform measurement (measure.py) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the converter and each drawn cell), the locked limits and the list of open items |
 | tests/ | pytest tests, the sequencer testbench in tests/rtl, and test inputs in tests/cases |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and layout pictures |
