@@ -81,7 +81,8 @@ reason, are listed in signoff/pending.
 
 The level shifter and fccomp are drawn (layout/, built by `make gds`) and
 signed off in their own configurations, signoff/alt3lvl_lvlshift.toml and
-signoff/alt3lvl_fccomp.toml, whose rows run on the extracted cells. DRC
+signoff/alt3lvl_fccomp.toml, whose rows run on the extracted cells (figures
+below from the CI run on commit a3aba1f, extracted layout). DRC
 (KLayout and Magic) and LVS (netgen) pass for both. The fccomp threshold
 error is -0.08 % to +0.04 % at the four corners against 0.5 %, and the level
 shifter takes 3.28 ns (ff_cold) to 7.44 ns (ss_cold) at a 1.19 V domain
