@@ -12,7 +12,7 @@ VVP     ?= vvp
 PYTHON  ?= python3
 GDS     := $(BUILD)/gds
 
-.PHONY: all cosim gds test steady logic clean
+.PHONY: all cosim gds test steady logic crossings powerup clean
 
 all: cosim gds
 
@@ -35,7 +35,7 @@ $(COSIM):
 # ----------------------------------------------------------------------------
 # Drawn layouts
 # ----------------------------------------------------------------------------
-gds: $(GDS)/alt3lvl_lvlshift.gds $(GDS)/alt3lvl_fccomp.gds
+gds: $(GDS)/alt3lvl_lvlshift.gds $(GDS)/alt3lvl_fccomp.gds $(GDS)/alt3lvl_sensor.gds $(GDS)/alt3lvl_drivers.gds
 
 $(GDS)/%.gds: layout/%.py layout/sky130_devices.py
 	$(PYTHON) $< $@
@@ -55,6 +55,16 @@ $(LOGIC)/alt3lvl_seq_events.vvp: $(LOGIC_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
 
 $(LOGIC):
 	mkdir -p $@
+
+# Block benches at the crossings of the ranges, outside CI
+CROSSINGS := regcomp fccomp ontime turnoff sensor commutation vbatgood lvlshift
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings
+
+# Whole power-up at tt and 3.3 V, outside CI
+powerup: cosim
+	signoff sim benches/powerup.toml powerup --samples 0 --out $(BUILD)/powerup
 
 clean:
 	rm -rf $(BUILD)

@@ -466,3 +466,123 @@ schematic. The extracted level shifter takes 3.28 ns (ff_cold) to 7.44 ns
 (ss_cold) at a 1.19 V domain against the 3 ns budget, because its latch
 pfets are too weak at a low domain voltage; the schematic gave 5.5 ns at
 ss_cold (note 21).
+
+29 The regulation comparator's offset came from its latch, not its pair
+=======================================================================
+
+Twenty fixed-seed samples of the regcomp bench at tt gave 2.6 mV sigma
+against the 5 mV (3 sigma) budget. Doubling the input pair's area (w=8 or
+l=8) left the sigma at 2.6 mV and 3.2 mV. Mismatch was then removed from all
+devices but one group at a time (a scratch copy of the deck with a large
+mult on the others, 12 seeds): the cross-coupled nfets gave 1.85 mV, the
+input pair 0.94 mV, the NAND output latch 0.94 mV, and every other group
+0.1 mV to 0.3 mV. The output latch read the decide nodes directly, so the
+two nodes were loaded by the state it held while both fell together before
+regeneration. The decide nodes now drive two equal inverters into a NOR
+latch, and the cross-coupled nfets are 2 um x 1 um (2 um2 from 0.5 um2).
+Twenty samples then give 2.0 mV sigma (-2.5 mV to +4.5 mV, mean +0.15 mV,
+`signoff sim` regcomp at tt, 20 samples, schematic, with the inverters of
+note 34), 0.40 pJ to 0.46 pJ per decision and 5.8 ns to 9.5 ns of delay
+over the corners. Three further attempts did not help: a
+larger pair and latch together (1.96 mV, with a systematic shift of
+-1.75 mV from the pair's kickback), a fast tail (3.1 mV) and a slower tail
+(2.9 mV). Larger reset devices on the sense and decide nodes made it much
+worse (about 5.5 mV), because their release then lags into the decision.
+The row regcomp_offset_mismatch holds the sample set and stays pending.
+
+30 The level shifter met its delay only with a capacitive kick
+==============================================================
+
+A thick-oxide pfet gives about 2.4 uA/um at a 1.19 V domain at ss_cold,
+against 141 uA/um at 3.47 V, and a wider latch pfet adds its own capacitance
+to the node it lifts. Wider latch pfets (2 um to 3 um with 8 um to 12 um
+pull-downs) gave 6.4 ns to 7.0 ns at ss_cold and series current-limiting
+pfets 9 ns to 11 ns (schematic with estimated wiring). Each edge of IN now
+also lifts the rising latch node through a 30 fF MIM capacitor from a small
+driver on VDD, and the latch pfets only finish the rise. The drivers are
+thick oxide, because the capacitor carries the latch node's 3.47 V swing
+back onto their outputs; thin-oxide drivers reached 2.33 V at ff_cold. The
+delay is 0.67 ns (ff_cold) to 1.40 ns (ss_cold) on the extracted cell
+(`signoff run signoff/alt3lvl_lvlshift.toml`), at 1.2x to 1.4x the energy per
+edge, and the pull-downs still flip the latch without the kick at 3.47 V.
+Magic's rule nwell.8 (2 um from a thick-oxide n-well to a thin one) moved the
+driver row down by 0.25 um.
+
+31 The drawn sensor
+===================
+
+The input pair is drawn in common centroid with dummies (XMA 2 + 2 fingers
+around XMB's 4, at 2.45 um and 2.5 um, which keeps the 2 % skew), its loads
+interdigitated, and the input switches in their own p-tap ring. The first
+guard ring drew its p implant over the whole ring box, so the nfets inside
+became p-taps and LVS shorted LX to VSS; the implant now covers the ring
+strips only. Two fingers a side would have put the pair at 4.9 um and 5.0 um
+on either side of a model bin edge, so each side has four. The first floor
+plan gave a turn-off delay of 19.8 ns at tt; with the stage devices stacked,
+the NOR inputs next to the third stage and the six most sensitive nets on
+the nearest tracks, it is 16.8 ns (13.4 ns on the schematic, 11.2 ns with no
+wiring). The extracted sensor reads the wrong sign up to 0.63 mA to 0.85 mA
+at the corners (0.47 mA to 0.55 mA on the schematic) and 3.96 mA in 30
+mismatch samples at tt (`signoff run signoff/alt3lvl_sensor.toml` and a
+scratch sample configuration). Its finger widths fall in other model bins
+than the schematic's single devices, which accounts for most of the
+difference, and for a supply current of 26.8 uA against 20.4 uA at tt.
+
+32 The drawn drivers turned M3 on late
+======================================
+
+The drivers are drawn in three stacked domains (VDD, flying, battery), the
+flying and battery nfets in isolated p-wells over deep n-wells tied to TOP
+and VBAT, and the 173 pF VBM reservoir as 96 MIM units placed as one array
+of a unit subcell (drawn flat, its 500 000 via cuts made a 34 MB GDS). On
+the first extraction BOT fell 0.29 V (tt) to 0.57 V (ss_cold, 3.3 V) below
+ground at the end of an S2 on-time, against 0.2 V. The BOT-low sense
+inverter is minimum size, and its output carried 13.6 fF of wiring, much of
+it beside the falling BOT wire, so M3 turned on about 0.4 ns late. With the
+inverter beside the gate it drives and the turn-on nets on the nearest
+tracks, its load fell to 3.8 fF, but the slow corners at 3.3 V still gave
+0.35 V, and 0.156 V with no wiring at all against 0.124 V on the schematic.
+The sense pfet XMBL1 is now 1.5 um (from 0.42 um), which moves the trip from
+0.78 V to 0.89 V up to 0.85 V to 1.0 V, still below BOT in S2 at 2.5 V.
+The extracted drivers then give 0.148 V (ss_cold, 3.3 V) and the LX
+undershoot 0.134 V (ss_cold, 2.5 V) at worst (`signoff run
+signoff/alt3lvl_drivers.toml`). Magic's diff/tap.20 asks 0.76 um between a
+thick-oxide n-tap and a p-tap, so the back-to-back taps are 0.9 um apart.
+
+33 Two S1 pulses in a row took VFLY to -4.9 % in the load step
+==============================================================
+
+With the faster level shifter (note 30) and the new regcomp (note 29), the
+loadstep runs meet vout_step at every corner (0.76 % to 2.43 %, worst at
+ss_cold and 3.3 V; it was 3.07 % at ss_hot and 3.3 V), and the steady runs
+give 87.0 % (ff_cold, 2.5 V) to 92.3 % (`signoff run
+signoff/alt3lvl.toml` on the working tree before commit, schematic). The
+loadstep run at ss_cold and 2.5 V gives vfly_step 4.945 % against 5 %,
+which was read pulse by pulse: an S2 pulse at 85.0 us takes VFLY to
++1.18 %, an S1 pulse at 87.5 us to -2.16 %, and the next pulse at 89.0 us
+is S1 again although VFLY is 2.2 % low, so VFLY falls to -4.93 % until the
+S2 pulse at 92.0 us. The pulse at 87.5 us ends in its zero state just
+before the edge at 88.5 us, which makes the decision for the pulse at
+89.0 us, so the flying-capacitor reading used there is likely the one from
+before the S1 pulse. The row is met with 0.055 % to spare; the event order
+belongs in the sequencer testbench (a decision at the first edge after a
+zero state that ends just before it), and it is not mended yet.
+
+34 A glitch on REGLOW cut the flying-capacitor strobe short
+===========================================================
+
+With the NOR output latch of note 29, the loaded start-up run (tt, 2.5 V,
+2 mA) never settled: from 130 us on, VBAT-good read low at about every third
+decision with the battery at 2.49 V, and two lows in a row sent the
+sequencer back through PRECHARGE into a second soft start. The decide nodes
+both dip before the latch regenerates, so the two minimum inverters that
+read them both switched, the NOR latch drove REGLOW low for about 1 ns, and
+the sequencer's strobe of the flying-capacitor comparator, which follows
+REGLOW, became a runt pulse that left VBAT-good low. Runs of the same bench
+with one block restored at a time (scratch copies, not kept) found the cause
+in regcomp alone: the earlier regcomp settled in 115.7 us, the earlier level
+shifter or drivers did not help. The inverters now have a weak pfet
+(0.42 um x 1 um) and a strong nfet (1 um), so they switch only when a
+decide node is near VSS; the run then settles (figures in the README).
+The sequencer still follows any pulse on REGLOW; a strobe that waits for the
+comparator to settle belongs with the sequencer testbench.

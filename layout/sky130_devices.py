@@ -43,6 +43,8 @@ LAYERS = {
     "met4":       (71, 20),
     "met4.pin":   (71, 16),
     "met4.label": (71, 5),
+    "via4":       (71, 44),
+    "met5":       (72, 20),
     "capm":       (89, 44),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
@@ -463,3 +465,272 @@ def res_high_po(cell, x, y, w, l):
         mcons = cut_array(cell, "mcon", db.DBox(x, low, x + w, low + 2.0), MCON, MCON_SPACE, 0.0, 0.0)
         terminals[name] = draw_box(cell, "met1", grow(mcons, MET1_MCON, MET1_MCON_END))
     return terminals
+
+
+# ----------------------------------------------------------------------------
+# Guard ring with one strapped side
+# ----------------------------------------------------------------------------
+
+def guard_ring(cell, kind, outer, width=0.50, strapped="top"):
+    """A tap ring inside outer with first metal on one side and local
+    interconnect on the other three, so that first-metal wires can cross it.
+
+    Returns {side: DBox} of the contacted strips.
+    """
+    if strapped not in ("bottom", "top", "left", "right"):
+        raise ValueError(f"bad ring side {strapped}")
+    inner = grow(outer, -width)
+    keep = width + 0.30
+    sides = {
+        "bottom": ((outer.left, outer.bottom, outer.right, inner.bottom),
+                   (outer.left + keep, outer.bottom, outer.right - keep, inner.bottom)),
+        "top":    ((outer.left, inner.top, outer.right, outer.top),
+                   (outer.left + keep, inner.top, outer.right - keep, outer.top)),
+        "left":   ((outer.left, inner.bottom, inner.left, inner.top),
+                   (outer.left, outer.bottom + keep, inner.left, outer.top - keep)),
+        "right":  ((inner.right, inner.bottom, outer.right, inner.top),
+                   (inner.right, outer.bottom + keep, outer.right, outer.top - keep)),
+    }
+    strips = {}
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for side, (body, contacts) in sides.items():
+        draw_box(cell, implant, grow(rect(cell, "tap", *body), IMPLANT_DIFF))
+        metal = "met1" if side == strapped else "li"
+        strips[side] = tap(cell, kind, *contacts, metal=metal)
+    return strips
+
+
+# ----------------------------------------------------------------------------
+# Finger rows
+# ----------------------------------------------------------------------------
+# Every source, drain and gate finger has its own first-metal stub into the
+# routing channel beside the row, so interdigitated devices of two gates or
+# two drains need no local wiring. Islands of one row may differ in width and
+# length; their diffusions all start at the channel side of the row.
+
+FINGER_PITCH = 0.84      # gate to gate, leaves 0.14 um between the stubs
+SD_MIN       = 0.40
+STUB         = 0.26
+TAP_GAP      = 0.40
+TAP_HEIGHT   = 0.50
+ISLAND_GAP   = 0.50
+
+
+class FingerRow:
+    """Islands of fingers facing a channel above (facing = 1) or below (-1).
+
+    polarity is "n" or "p", rail the net of the row's tap. Strips on the rail
+    are tied to the tap by first metal.
+    """
+
+    def __init__(self, cell, polarity, y_edge, facing, x, rail, hv=False):
+        self.cell, self.polarity, self.y_edge, self.facing = cell, polarity, y_edge, facing
+        self.x_start = self.x = x
+        self.rail, self.hv = rail, hv
+        self.pins = []           # (x, net, y) of every stub end
+        self.ties = []
+        self.depth = 0.0
+        self.islands = []
+
+    def y(self, v):
+        return self.y_edge + self.facing * v
+
+    def box(self, layer, x0, v0, x1, v1):
+        return rect(self.cell, layer, x0, self.y(v0), x1, self.y(v1))
+
+    def island(self, strips, gates, w, l, gap=ISLAND_GAP):
+        """One diffusion; strips and gates are net names from left to right."""
+        if len(strips) != len(gates) + 1:
+            raise ValueError(f"island {strips} {gates}: one strip more than gates needed")
+        sd = max(SD_MIN, FINGER_PITCH - l)
+        x = self.x + (gap if self.islands else 0.0)
+        length = len(strips) * sd + len(gates) * l
+        self.box("diff", x, -w, x + length, 0.0)
+        self.depth = max(self.depth, w)
+
+        # source and drain strips
+        cuts = cut_positions(-w, 0.0, LICON, LICON_SPACE, 0.06)
+        if not cuts:
+            raise ValueError(f"no diffusion contact fits in w = {w}")
+        top, bottom = cuts[-1] + 0.085, cuts[0] - 0.085
+        mcons = cut_positions(bottom, top, MCON, MCON_SPACE, 0.0)
+        for i, net in enumerate(strips):
+            xc = x + i * (sd + l) + sd / 2
+            for c in cuts:
+                self.box("licon", xc - 0.085, c - 0.085, xc + 0.085, c + 0.085)
+            for c in mcons:
+                self.box("mcon", xc - 0.085, c - 0.085, xc + 0.085, c + 0.085)
+            self.box("li", xc - 0.085, cuts[0] - 0.165, xc + 0.085, cuts[-1] + 0.165)
+            start = cuts[0] - 0.145
+            self.box("met1", xc - STUB / 2, start, xc + STUB / 2, cuts[-1] + 0.145)
+            self.pins.append((xc, net, self.y(cuts[-1])))
+            if net == self.rail:
+                self.ties.append((xc, start))
+
+        # gate fingers, each with its own contact
+        for i, net in enumerate(gates):
+            left = x + sd + i * (sd + l)
+            gc = left + l / 2
+            half = max(l / 2, 0.135)
+            self.box("poly", left, -w - POLY_ENDCAP, left + l, 0.22)
+            self.box("poly", gc - half, 0.22, gc + half, 0.55)
+            self.box("licon", gc - 0.085, 0.30, gc + 0.085, 0.47)
+            self.box("li", gc - 0.095, 0.22, gc + 0.095, 0.55)
+            self.box("mcon", gc - 0.085, 0.30, gc + 0.085, 0.47)
+            self.box("met1", gc - STUB / 2, 0.24, gc + STUB / 2, 0.53)
+            self.pins.append((gc, net, self.y(0.385)))
+
+        self.islands.append((x, x + length, w))
+        self.x = x + length
+        return x, x + length
+
+    def tap_span(self):
+        """Near and far edge of the tap behind the row, in row coordinates."""
+        top = -self.depth - TAP_GAP - (0.2 if self.hv else 0.0)
+        return top, top - TAP_HEIGHT
+
+    def finish(self, with_tap=True):
+        """Implants, well, and the tap behind the row (or only the ties to
+        where it would be); returns the tap's metal."""
+        x0, x1, depth = self.x_start, self.x, self.depth
+        implant = "psdm" if self.polarity == "p" else "nsdm"
+        self.box(implant, x0 - 0.125, -depth - 0.125, x1 + 0.125, 0.125)
+        self.box("npc", x0 - 0.1, 0.20, x1 + 0.1, 0.57)
+        tap_top, tap_low = self.tap_span()
+        kind = "ntap" if self.polarity == "p" else "ptap"
+        rail = tap(self.cell, kind, x0, self.y(tap_low), x1, self.y(tap_top), hv=self.hv) if with_tap else None
+        for xc, start in self.ties:
+            self.box("met1", xc - STUB / 2, tap_low + 0.1, xc + STUB / 2, start)
+        if self.polarity == "p":
+            margin = NWELL_PDIFF[self.hv] + 0.05
+            self.box("nwell", x0 - margin, tap_low - margin, x1 + margin, 0.62)
+        if self.hv and self.polarity == "n":
+            self.box("hvntm", x0 - HVNTM_DIFF, -depth - HVNTM_DIFF, x1 + HVNTM_DIFF, HVNTM_DIFF)
+        return rail
+
+
+# ----------------------------------------------------------------------------
+# Routing channels
+# ----------------------------------------------------------------------------
+TRACK_PITCH = 0.60
+TRACK_WIDTH = 0.30
+
+
+class Channel:
+    """Second-metal tracks, one per net, packed by the left-edge rule.
+
+    Pins arrive on first metal from a finger row, or on third or fourth
+    metal from a resistor or a MIM plate. Track 0 lies at the bottom, or at
+    the top for a channel under its row (from_top), so that the nets packed
+    first get the shortest stubs. y_low is set before drawing.
+    """
+
+    def __init__(self, name, from_top=False):
+        self.name = name
+        self.from_top = from_top
+        self.pins = []          # (x, net, y_from, metal)
+        self.extra = {}         # net: x that a riser adds
+        self.y_low = None
+        self.track = {}
+
+    def add(self, x, net, y_from, metal="met1"):
+        self.pins.append((x, net, y_from, metal))
+
+    def nets(self):
+        return sorted({net for _, net, _, _ in self.pins})
+
+    def spans(self):
+        spans = {}
+        for x, net, _, _ in self.pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, x in self.extra.items():
+            low, high = spans[net]
+            spans[net] = (min(low, x), max(high, x))
+        return spans
+
+    def assign(self, first=()):
+        """Pack the nets onto tracks, those in first before the rest."""
+        spans = self.spans()
+        ends = []
+        self.track = {}
+        for net in sorted(spans, key=lambda n: (n not in first, spans[n][0], n)):
+            low, high = spans[net]
+            for k, end in enumerate(ends):
+                if end + 0.8 < low:
+                    ends[k] = high
+                    self.track[net] = k
+                    break
+            else:
+                ends.append(high)
+                self.track[net] = len(ends) - 1
+        return len(ends)
+
+    def height(self):
+        return 0.5 + TRACK_PITCH * (max(self.track.values()) if self.track else 0) + 0.5
+
+    def track_y(self, net):
+        if self.from_top:
+            return self.y_low + self.height() - 0.5 - TRACK_PITCH * self.track[net]
+        return self.y_low + 0.5 + TRACK_PITCH * self.track[net]
+
+    def draw(self, cell):
+        boxes = {}
+        for net, (low, high) in self.spans().items():
+            ty = self.track_y(net)
+            boxes[net] = rect(cell, "met2", low - 0.2, ty - TRACK_WIDTH / 2, high + 0.2, ty + TRACK_WIDTH / 2)
+        for x, net, y_from, metal in self.pins:
+            ty = self.track_y(net)
+            if metal == "met1":
+                end = ty + 0.16 if y_from < ty else ty - 0.16
+                rect(cell, "met1", x - STUB / 2, y_from, x + STUB / 2, end)
+                rect(cell, "via", x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+            elif metal == "met3":
+                rect(cell, "met3", x - 0.3, y_from, x + 0.3, ty + 0.2 if y_from < ty else ty - 0.2)
+                rect(cell, "via2", x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+            elif metal == "met4":
+                rect(cell, "met4", x - 0.7, y_from, x + 0.7, ty + 0.3 if y_from < ty else ty - 0.3)
+                via_stack(cell, x, ty, "met2", "met4")
+            else:
+                raise ValueError(f"pin metal {metal}")
+        return boxes
+
+
+RISER_PITCH = 1.0
+
+
+def join_channels(cell, channels, keep_clear=(), first=(), final=True):
+    """Third-metal risers between channels that share a net.
+
+    Each riser takes the free place nearest the median of its net's pins,
+    at least 1.2 um from every x in keep_clear; the nets in first are placed
+    first and get the tracks nearest their rows. Tracks are assigned, and
+    drawn with the risers if final; returns {net: riser x}.
+    """
+    shared = [net for net in sorted({n for c in channels for n in c.nets()})
+              if sum(net in c.nets() for c in channels) > 1]
+    wanted = {}
+    for net in shared:
+        xs = sorted(x for c in channels for x, n, _, _ in c.pins if n == net)
+        wanted[net] = xs[len(xs) // 2]
+    risers = {}
+    for net in sorted(shared, key=lambda n: (n not in first, wanted[n], n)):
+        for step in range(1000):
+            x = snap(wanted[net] + (step + 1) // 2 * (0.5 if step % 2 else -0.5))
+            if all(abs(x - u) >= 1.2 for u in keep_clear) and \
+                    all(abs(x - r) >= RISER_PITCH for r in risers.values()):
+                break
+        risers[net] = x
+    for net, rx in risers.items():
+        for c in channels:
+            if net in c.nets():
+                c.extra[net] = rx
+    for c in channels:
+        c.assign(first)
+    if final:
+        for net, rx in risers.items():
+            ys = [c.track_y(net) for c in channels if net in c.nets()]
+            rect(cell, "met3", rx - 0.2, min(ys) - 0.2, rx + 0.2, max(ys) + 0.2)
+            for ty in ys:
+                rect(cell, "via2", rx - 0.1, ty - 0.1, rx + 0.1, ty + 0.1)
+    return risers

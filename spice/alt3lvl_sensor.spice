@@ -32,9 +32,9 @@ XMCB  srcb  enb   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * ----------------------------------------------------------------------------
 * Common-gate pair
 * ----------------------------------------------------------------------------
-* XMA is 4% narrower than XMB, so the sensor trips about 1.4 mV before LX
-* crosses VSS. This cancels part of the 10 ns chain delay at the falling
-* current of the zero state, at the cost of 1.4 mV of the offset budget.
+* XMA is 2% narrower than XMB, so the sensor trips about 0.7 mV before LX
+* crosses VSS. This cancels part of the chain delay at the falling current of
+* the zero state, at the cost of 0.7 mV of the offset budget.
 XMA   outa  gate  srca VSS sky130_fd_pr__nfet_01v8 w=9.8  l=3    ad=2.84 as=2.84 pd=20.18 ps=20.18 $ 30 um2, long for matching, narrowed for the early trip
 XMB   gate  gate  srcb VSS sky130_fd_pr__nfet_01v8 w=10   l=3    ad=2.9  as=2.9  pd=20.58 ps=20.58 $ matches XMA
 XMLA  outa  ISNS  VDD  VDD sky130_fd_pr__pfet_01v8 w=6    l=1.5  ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 uA in strong inversion, 9 um2 as a compromise of matching and ISNS settling

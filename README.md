@@ -79,17 +79,26 @@ zero-current turn-off of M2 is -3.6 mA at worst (ss_cold, 2.5 V; -4.5 mA in
 mismatch sample 3). The rows still missed, with their worst figure and
 reason, are listed in signoff/pending.
 
-The level shifter and fccomp are drawn (layout/, built by `make gds`) and
-signed off in their own configurations, signoff/alt3lvl_lvlshift.toml and
-signoff/alt3lvl_fccomp.toml, whose rows run on the extracted cells (figures
-below from the CI run on commit a3aba1f, extracted layout). DRC
-(KLayout and Magic) and LVS (netgen) pass for both. The fccomp threshold
-error is -0.08 % to +0.04 % at the four corners against 0.5 %, and the level
-shifter takes 3.28 ns (ff_cold) to 7.44 ns (ss_cold) at a 1.19 V domain
-against its 3 ns budget, which stays open in signoff/pending (design note
-28). The whole-converter benches still simulate the schematics of both.
+The sensor, fccomp, the drivers and the level shifter are drawn (layout/,
+built by `make gds`) and signed off in their own configurations,
+signoff/alt3lvl_CELL.toml, whose rows run on the extracted cells. DRC (KLayout
+and Magic) and LVS (netgen) pass for all four. The table below gives the
+figures of `signoff run` of each configuration on the sources of this commit
+(extracted layout, the four locked corners).
 
-![fccomp layout](doc/alt3lvl_fccomp.png) ![level shifter layout](doc/alt3lvl_lvlshift.png)
+| Cell | Row | Figure | Limit |
+|---|---|---|---|
+| alt3lvl_sensor | sensor_sign_extracted | 0.63 mA to 0.85 mA | at most 5 mA |
+| alt3lvl_fccomp | fccomp_threshold | -0.08 % to +0.04 % | within 0.5 % |
+| alt3lvl_drivers | commutation_undershoot_extracted | 0.024 V to 0.134 V | at most 0.2 V |
+| alt3lvl_drivers | commutation_undershoot_bot_extracted | 0.022 V to 0.148 V | at most 0.2 V |
+| alt3lvl_lvlshift | lvlshift_delay | 0.67 ns to 1.40 ns | at most 3 ns |
+
+The whole-converter benches still simulate the schematics of all cells
+(open item extracted_core).
+
+![sensor layout](doc/alt3lvl_sensor.png) ![fccomp layout](doc/alt3lvl_fccomp.png)
+![drivers layout](doc/alt3lvl_drivers.png) ![level shifter layout](doc/alt3lvl_lvlshift.png)
 
 The precharge bench holds the power stage in PRECHARGE over the battery
 ramp without the clock, and the start-up benches begin where precharge
@@ -151,6 +160,21 @@ sequencer (Icarus, also `make logic`):
 ```
 python3 -m pip install numpy pytest && make test
 ```
+
+Two longer runs stay outside CI. `make crossings` runs the block benches
+at the crossings of the specification's ranges (benches/crossings.toml,
+results in doc/corner_crossings.rst), and `make powerup` runs the whole
+power-up at tt and 3.3 V (benches/powerup.toml): reset 1 ms before the
+battery ramps from 0 V at 11 V/ms, 500 cycles of VBAT-good in PRECHARGE,
+soft start and regulation into 1 kohm, 2.2 ms in all.
+
+The one power-up run so far (`make powerup`, schematic, on the sources of
+this commit except the wider BOT-low sense pfet of design note 32) started
+its first pulse at 1819.5 us, 500 us after the battery, which rises through
+10 ohm into 10 uF, reached the VBAT-good threshold, with VFLY 1.07 % under
+VBAT/2. The output settled within 1.0 V +-3 % 85.7 us after the first pulse
+and held 0.996 V to 1.010 V over the last 200 us, and no switch terminal
+pair saw more than 1.84 V. The run took 3585 s of analysis time.
 
 CI (`.ci/run`) installs its packages, builds the sequencer and the drawn
 layouts (`make gds`), runs the tests and
