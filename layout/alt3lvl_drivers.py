@@ -90,7 +90,7 @@ VDD_GROUPS = [
 
     # The BOT sense sits beside the enable it drives, because wiring on
     # botlo delays the sensed turn-on of M3 directly.
-    ([dev("VSS botlo", "BOT", 0.42)], [dev("VDD botlo", "BOT", 1.5)]),
+    ([dev("VSS botlo", "BOT", 0.42)], [dev("VDD botlo", "BOT", 0.42)]),
     ([dev("VSS xa32", "botlo", 1.5), dev("xa32 en3b", "G3C", 2), dev("xa32 VSS", "g3d", 0.5)],
      [dev("VDD xa31", "botlo", 1), dev("xa31 en3b", "g3d", 2), dev("en3b VDD", "G3C", 1)]),
 

@@ -17,8 +17,8 @@
 * VDD domain: M3
 * ----------------------------------------------------------------------------
 * BOT low sense
-XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trips at 0.85 V to 1.0 V, below BOT in S2 at 2.5 V (1.1 V), fast enough for BOT at ss and 3.3 V
-XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, which limits the current drawn in S2 at 2.5 V
+XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trips near 0.8 V, below BOT in S2 at 2.5 V (1.1 V)
+XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, so at most 4 uA flow in S2 at 2.5 V
 
 * fallback delay
 XMD31 d3 G3C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, 8 ns to 15 ns per stage, so later than the slow M0 turn-off (5 ns to 8 ns)

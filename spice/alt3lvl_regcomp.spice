@@ -26,8 +26,8 @@ XMinv  sense_v out_in tail VSS sky130_fd_pr__nfet_01v8 w=4 l=4    ad=1.16 as=1.1
 XMinr  sense_r ref_in tail VSS sky130_fd_pr__nfet_01v8 w=4 l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMinv
 
 * cross-coupled latch
-XMlnv  decide_v decide_r sense_v VSS sky130_fd_pr__nfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, its mismatch was the largest share of the offset
-XMlnr  decide_r decide_v sense_r VSS sky130_fd_pr__nfet_01v8 w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMlnv
+XMlnv  decide_v decide_r sense_v VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching, gain ahead of the pair
+XMlnr  decide_r decide_v sense_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMlnv
 XMlpv  decide_v decide_r VDD     VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
 XMlpr  decide_r decide_v VDD     VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMlpv
 
@@ -56,27 +56,16 @@ Cw_decide_r decide_r VSS 2f $ wire estimate
 * ----------------------------------------------------------------------------
 * Output latch
 * ----------------------------------------------------------------------------
-* The decide nodes fall together before the latch regenerates. Each drives one
-* inverter that starts in the same state as the other, so their load stays
-* equal whatever the held decision. A latch read straight from the decide
-* nodes loads them by the state it holds, which adds offset. The inverters
-* switch low, near VSS, because both decide nodes dip together before the
-* latch regenerates; at mid-rail both inverters flipped, and the NOR latch
-* let a 1 ns low pulse out on REGLOW that the sequencer took as a decision.
-XMvp   dv_b     decide_v VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so dv_b rises only once decide_v is near VSS
-XMvn   dv_b     decide_v VSS     VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, sets the low threshold
-XMrp   dr_b     decide_r VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMvp
-XMrn   dr_b     decide_r VSS     VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMvn
+* Two NAND gates, set by decide_r and reset by decide_v. Both inputs are high
+* during the reset phase, so the last decision is held until the next one.
+XMqp1  REGLOW   decide_r VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one kit buffer
+XMqp2  REGLOW   reg_high VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMqn1  REGLOW   decide_r q_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMqn2  q_stack  reg_high VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* NOR latch, set by dr_b and reset by dv_b
-XMqp1  q_stack  dv_b     VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pull-up, twice minimum
-XMqp2  REGLOW   reg_high q_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one kit buffer
-XMqn1  REGLOW   dv_b     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMqn2  REGLOW   reg_high VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-
-XMbp1  b_stack  dr_b     VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pull-up, twice minimum
-XMbp2  reg_high REGLOW   b_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pull-up
-XMbn1  reg_high dr_b     VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMbn2  reg_high REGLOW   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMbp1  reg_high decide_v VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMbp2  reg_high REGLOW   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMbn1  reg_high decide_v b_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMbn2  b_stack  REGLOW   VSS     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 .ends alt3lvl_regcomp
