@@ -49,7 +49,10 @@ schematic, no mismatch), outside CI.
 
 The table gives each bench's main figures at the four crossings, in the
 order of the table above, from the run of `make crossings` on the sources
-of the commit that added this file.
+of commit 2ae30a0. That commit carried a level shifter with a capacitive
+kick and a reworked regcomp (design notes 29, 30 and 34), which are not
+kept, so the lvlshift, regcomp, fccomp, vbatgood and commutation rows below
+are of those cells and the run must be repeated on the kept ones.
 
 .. list-table::
    :header-rows: 1

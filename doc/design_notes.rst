@@ -489,6 +489,8 @@ larger pair and latch together (1.96 mV, with a systematic shift of
 (2.9 mV). Larger reset devices on the sense and decide nodes made it much
 worse (about 5.5 mV), because their release then lags into the decision.
 The row regcomp_offset_mismatch holds the sample set and stays pending.
+The reworked latch is not kept (note 34): the regcomp of the last green CI
+run, about 2.6 mV sigma in the same 20 samples, is the one built in.
 
 30 The level shifter met its delay only with a capacitive kick
 ==============================================================
@@ -506,7 +508,10 @@ delay is 0.67 ns (ff_cold) to 1.40 ns (ss_cold) on the extracted cell
 (`signoff run signoff/alt3lvl_lvlshift.toml`), at 1.2x to 1.4x the energy per
 edge, and the pull-downs still flip the latch without the kick at 3.47 V.
 Magic's rule nwell.8 (2 um from a thick-oxide n-well to a thin one) moved the
-driver row down by 0.25 um.
+driver row down by 0.25 um. The kicked shifter is not built in yet: the
+converter runs made with it (commit 2ae30a0) also carried the regcomp of
+note 34, so they do not show the shifter alone, and the cell stays as in
+the last green CI run with lvlshift_delay pending.
 
 31 The drawn sensor
 ===================
@@ -546,7 +551,10 @@ The sense pfet XMBL1 is now 1.5 um (from 0.42 um), which moves the trip from
 0.78 V to 0.89 V up to 0.85 V to 1.0 V, still below BOT in S2 at 2.5 V.
 The extracted drivers then give 0.148 V (ss_cold, 3.3 V) and the LX
 undershoot 0.134 V (ss_cold, 2.5 V) at worst (`signoff run
-signoff/alt3lvl_drivers.toml`). Magic's diff/tap.20 asks 0.76 um between a
+signoff/alt3lvl_drivers.toml` with the kicked level shifter of note 30). As
+for note 30, the wider sense pfet is not built in yet, so the extracted BOT
+undershoot stays at 0.350 V and its row pending; with the present shifter the
+LX undershoot is 0.124 V at worst. Magic's diff/tap.20 asks 0.76 um between a
 thick-oxide n-tap and a p-tap, so the back-to-back taps are 0.9 um apart.
 
 33 Two S1 pulses in a row took VFLY to -4.9 % in the load step
@@ -556,7 +564,8 @@ With the faster level shifter (note 30) and the new regcomp (note 29), the
 loadstep runs meet vout_step at every corner (0.76 % to 2.43 %, worst at
 ss_cold and 3.3 V; it was 3.07 % at ss_hot and 3.3 V), and the steady runs
 give 87.0 % (ff_cold, 2.5 V) to 92.3 % (`signoff run
-signoff/alt3lvl.toml` on the working tree before commit, schematic). The
+signoff/alt3lvl.toml` on the working tree before commit 2ae30a0, schematic,
+with the regcomp of note 29 before the change of note 34; not kept). The
 loadstep run at ss_cold and 2.5 V gives vfly_step 4.945 % against 5 %,
 which was read pulse by pulse: an S2 pulse at 85.0 us takes VFLY to
 +1.18 %, an S1 pulse at 87.5 us to -2.16 %, and the next pulse at 89.0 us
@@ -583,6 +592,16 @@ with one block restored at a time (scratch copies, not kept) found the cause
 in regcomp alone: the earlier regcomp settled in 115.7 us, the earlier level
 shifter or drivers did not help. The inverters now have a weak pfet
 (0.42 um x 1 um) and a strong nfet (1 um), so they switch only when a
-decide node is near VSS; the run then settles (figures in the README).
-The sequencer still follows any pulse on REGLOW; a strobe that waits for the
-comparator to settle belongs with the sequencer testbench.
+decide node is near VSS, and the loaded start-up then settles in 115.7 us
+(scratch copy of commit 2ae30a0). The CI run on 2ae30a0 then failed the
+steady run at ss_cold and 2.5 V: at 46.5 us the zero state after an S2
+on-time of about 18 mA never ended at zero current, M2 and M3 stayed on to
+the next clock edge, the coil reached -140 mA, VOUT fell by 19 % and VFLY
+rose by 10 %, while the steady run at ss_hot and 2.5 V gave 5.0 % of VOUT
+error. The measurement printed a lowest turn-off current of -2.75 mA for
+that run, so turnoff_min_ma does not see an M2 turn-off at a clock edge
+with the sensor silent, which must be mended with the zero-state kill.
+The reworked regcomp is therefore not kept, and the regcomp, level shifter
+and drivers of the last green CI run are built in again. The sequencer
+still follows any pulse on REGLOW; a strobe that waits for the comparator
+to settle belongs with the sequencer testbench.

@@ -216,9 +216,9 @@ benches on that commit.
        function_tt is met at both battery voltages.
    * - R7
      - vout_mismatch is met in all 5 samples (1.29 % to 2.14 %). The regcomp
-       offset is 2.03 mV sigma in the 20 samples of the own row
-       regcomp_offset_mismatch (3 sigma about the mean -5.93 mV to
-       +6.23 mV against 5 mV, note 29). Open.
+       offset is about 2.6 mV sigma in the 20 samples of the own row
+       regcomp_offset_mismatch against 5 mV (3 sigma). A reworked latch
+       gave 2.03 mV but is not kept (notes 29 and 34). Open.
    * - R8
      - The fccomp bench gives -0.12 % at tt, 3.3 V, and function is met at
        ss_cold and 3.3 V (1.010 V).
@@ -307,12 +307,13 @@ named are `signoff sim` runs of the benches unless the CI run is named.
      - Ten scratch samples gave a regcomp offset of 2.45 mV sigma against
        the 5 mV (3 sigma) budget.
      - margin
-     - The decide nodes drive two equal inverters into a NOR latch, and
-       the cross-coupled nfets are four times larger (note 29). Five
-       further sizings did not reach the budget.
+     - Decide nodes into two equal inverters and a NOR latch, with
+       cross-coupled nfets four times larger, gave 2.03 mV (note 29) but
+       upset the converter (note 34), so it is not built in. Five further
+       sizings did not reach the budget.
      - Own row regcomp_offset_mismatch, 20 fixed-seed samples at tt:
-       2.03 mV sigma, missed and pending. vout_mismatch is met in its 5
-       samples.
+       about 2.6 mV sigma, missed and pending. vout_mismatch is met in its
+       5 samples.
    * - K7
      - The turn-off took 24 ns to 33 ns at the slow corners, and the skew
        that advanced the trip cost sensor_sign_mismatch (5.01 mA).

@@ -90,12 +90,16 @@ figures of `signoff run` of each configuration on the sources of this commit
 |---|---|---|---|
 | alt3lvl_sensor | sensor_sign_extracted | 0.63 mA to 0.85 mA | at most 5 mA |
 | alt3lvl_fccomp | fccomp_threshold | -0.08 % to +0.04 % | within 0.5 % |
-| alt3lvl_drivers | commutation_undershoot_extracted | 0.024 V to 0.134 V | at most 0.2 V |
-| alt3lvl_drivers | commutation_undershoot_bot_extracted | 0.022 V to 0.148 V | at most 0.2 V |
-| alt3lvl_lvlshift | lvlshift_delay | 0.67 ns to 1.40 ns | at most 3 ns |
+| alt3lvl_drivers | commutation_undershoot_extracted | 0.024 V to 0.124 V | at most 0.2 V |
+| alt3lvl_drivers | commutation_undershoot_bot_extracted | 0.022 V to 0.350 V | at most 0.2 V, missed at ss 3.3 V |
+| alt3lvl_lvlshift | lvlshift_delay | 3.28 ns to 7.44 ns | at most 3 ns, missed |
 
-The whole-converter benches still simulate the schematics of all cells
-(open item extracted_core).
+The two missed rows stay in signoff/pending. A level shifter with a
+capacitive kick (0.67 ns to 1.40 ns) and a wider BOT-low sense pfet
+(0.148 V) meet them (design notes 30 and 32), but neither is built in yet,
+because the converter runs that carried them also carried a regcomp that
+failed (note 34). The whole-converter benches still simulate the schematics
+of all cells (open item extracted_core).
 
 ![sensor layout](doc/alt3lvl_sensor.png) ![fccomp layout](doc/alt3lvl_fccomp.png)
 ![drivers layout](doc/alt3lvl_drivers.png) ![level shifter layout](doc/alt3lvl_lvlshift.png)
@@ -168,13 +172,14 @@ power-up at tt and 3.3 V (benches/powerup.toml): reset 1 ms before the
 battery ramps from 0 V at 11 V/ms, 500 cycles of VBAT-good in PRECHARGE,
 soft start and regulation into 1 kohm, 2.2 ms in all.
 
-The one power-up run so far (`make powerup`, schematic, on the sources of
-this commit except the wider BOT-low sense pfet of design note 32) started
-its first pulse at 1819.5 us, 500 us after the battery, which rises through
-10 ohm into 10 uF, reached the VBAT-good threshold, with VFLY 1.07 % under
-VBAT/2. The output settled within 1.0 V +-3 % 85.7 us after the first pulse
-and held 0.996 V to 1.010 V over the last 200 us, and no switch terminal
-pair saw more than 1.84 V. The run took 3585 s of analysis time.
+The one power-up run so far (`make powerup`, schematic) was made on the
+sources of commit 2ae30a0, whose level shifter and regcomp are not kept
+(design notes 30 and 34), so it must be repeated. It started its first pulse
+at 1819.5 us, 500 us after the battery, which rises through 10 ohm into
+10 uF, reached the VBAT-good threshold, with VFLY 1.07 % under VBAT/2. The
+output settled within 1.0 V +-3 % 85.7 us after the first pulse and held
+0.996 V to 1.010 V over the last 200 us, and no switch terminal pair saw
+more than 1.84 V. The run took 3585 s of analysis time.
 
 CI (`.ci/run`) installs its packages, builds the sequencer and the drawn
 layouts (`make gds`), runs the tests and
