@@ -12,7 +12,7 @@ VVP     ?= vvp
 PYTHON  ?= python3
 GDS     := $(BUILD)/gds
 
-.PHONY: all cosim gds test steady logic crossings powerup clean
+.PHONY: all cosim gds saves test steady model logic crossings powerup clean
 
 all: cosim gds
 
@@ -40,11 +40,32 @@ gds: $(GDS)/alt3lvl_lvlshift.gds $(GDS)/alt3lvl_fccomp.gds $(GDS)/alt3lvl_sensor
 $(GDS)/%.gds: layout/%.py layout/sky130_devices.py
 	$(PYTHON) $< $@
 
+# ----------------------------------------------------------------------------
+# Save lists of the stress figures, generated and committed
+# ----------------------------------------------------------------------------
+CELLS := $(wildcard spice/*.spice)
+
+saves: benches/stress_xdut.inc benches/stress_xpwr.inc
+
+benches/stress_xdut.inc: benches/devices.py benches/steady.sp $(CELLS)
+	$(PYTHON) benches/devices.py saves benches/steady.sp --library $(CELLS) --stage xdut.xpwr --output $@
+
+benches/stress_xpwr.inc: benches/devices.py benches/precharge.sp $(CELLS)
+	$(PYTHON) benches/devices.py saves benches/precharge.sp --library $(CELLS) --stage xpwr --output $@
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
 steady: cosim
 	signoff sim signoff/alt3lvl.toml steady --corner tt --samples 0
+
+# Model from block runs against the steady converter, at each corner
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model: cosim
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/alt3lvl.toml model --corner $$corner --out $(BUILD)/model/$$corner || exit 1; \
+	done
 
 # Event-order testbench of the sequencer alone, with a VCD of the run
 logic: $(LOGIC)/alt3lvl_seq_events.vvp
@@ -55,6 +76,30 @@ $(LOGIC)/alt3lvl_seq_events.vvp: $(LOGIC_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
 
 $(LOGIC):
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Sequencer against its reference model, reset test and OpenROAD flow
+# ----------------------------------------------------------------------------
+CHECK_TB := tests/rtl/alt3lvl_seq_check_tb.sv
+RESET_TB := tests/rtl/alt3lvl_seq_reset_tb.sv
+
+.PHONY: logic-bench logic-reset flow
+
+logic-bench: $(LOGIC)/alt3lvl_seq_check.vvp
+	$(VVP) -n $<
+
+logic-reset: $(LOGIC)/alt3lvl_seq_reset.vvp
+	$(VVP) -n $<
+
+$(LOGIC)/alt3lvl_seq_check.vvp: $(CHECK_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
+	$(IVERILOG) -g2012 -o $@ $(CHECK_TB) rtl/alt3lvl_seq.sv
+
+$(LOGIC)/alt3lvl_seq_reset.vvp: $(RESET_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
+	$(IVERILOG) -g2012 -o $@ $(RESET_TB) rtl/alt3lvl_seq.sv
+
+# Routed sequencer and its figures, in build/flow
+flow:
+	flow/run.sh
 
 # Block benches at the crossings of the ranges, outside CI
 CROSSINGS := regcomp fccomp ontime turnoff sensor commutation vbatgood lvlshift

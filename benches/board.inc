@@ -36,4 +36,5 @@ Rout_esr out_esr 0        20m
 Viload   vout    load     0
 
 .save v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1)
-.save v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+.save v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart) v(xdut.ztimeout)
+.include stress_xdut.inc

@@ -81,6 +81,8 @@ Rfly_esr fly_esr bot      20m
 
 .save v(vbat) v(vdd) v(vout) v(top) v(bot) v(lx) i(l1)
 .save v(xpwr.g0) v(xpwr.g1) v(xpwr.g2) v(xpwr.g3) v(xpwr.dn) v(xpwr.dp)
+.save v(xpwr.xdrv.d3) v(xpwr.xdrv.d2) v(xpwr.xdrv.rf) v(xpwr.vbm)
+.include stress_xpwr.inc
 
 .option klu
 .tran 10p 60n 0 20p
@@ -113,79 +115,107 @@ foreach k 1 2 3 4 5 6
   end
   set under$k = "$&under"
 
-  * Terminal pairs of M0 to M3 and of both damper devices. The first 5 ns are
-  * left out, because the operating point holds LX at the preload voltage.
+  * Every case is written for measure.py, which takes the terminal pairs of
+  * every stressed device (benches/devices.py). The first 5 ns are left out
+  * there and below, because the operating point holds LX at the preload.
   let settled = time ge 5e-9
-
-  let m0 = vector(3)
-  let m0[0] = vecmax(abs(v(vbat) - v(top)) * settled)
-  let m0[1] = vecmax(abs(v(vbat) - v(xpwr.g0)) * settled)
-  let m0[2] = vecmax(abs(v(top) - v(xpwr.g0)) * settled)
-
-  let m1 = vector(3)
-  let m1[0] = vecmax(abs(v(top) - v(lx)) * settled)
-  let m1[1] = vecmax(abs(v(top) - v(xpwr.g1)) * settled)
-  let m1[2] = vecmax(abs(v(lx) - v(xpwr.g1)) * settled)
-
-  let m2 = vector(3)
-  let m2[0] = vecmax(abs(v(lx) - v(bot)) * settled)
-  let m2[1] = vecmax(abs(v(lx) - v(xpwr.g2)) * settled)
-  let m2[2] = vecmax(abs(v(bot) - v(xpwr.g2)) * settled)
-
-  let m3 = vector(3)
-  let m3[0] = vecmax(abs(v(bot)) * settled)
-  let m3[1] = vecmax(abs(v(xpwr.g3)) * settled)
-  let m3[2] = vecmax(abs(v(bot) - v(xpwr.g3)) * settled)
-
-  let dn = vector(6)
-  let dn[0] = vecmax(abs(v(lx) - v(xpwr.dn)) * settled)
-  let dn[1] = vecmax(abs(v(lx) - v(vout)) * settled)
-  let dn[2] = vecmax(abs(v(lx)) * settled)
-  let dn[3] = vecmax(abs(v(xpwr.dn) - v(vout)) * settled)
-  let dn[4] = vecmax(abs(v(xpwr.dn)) * settled)
-  let dn[5] = vecmax(abs(v(vout)) * settled)
-
-  let dp = vector(6)
-  let dp[0] = vecmax(abs(v(lx) - v(xpwr.dp)) * settled)
-  let dp[1] = vecmax(abs(v(lx) - v(vout)) * settled)
-  let dp[2] = vecmax(abs(v(lx) - v(vdd)) * settled)
-  let dp[3] = vecmax(abs(v(xpwr.dp) - v(vout)) * settled)
-  let dp[4] = vecmax(abs(v(xpwr.dp) - v(vdd)) * settled)
-  let dp[5] = vecmax(abs(v(vout) - v(vdd)) * settled)
-
-  let devices = vector(6)
-  let devices[0] = vecmax(m0)
-  let devices[1] = vecmax(m1)
-  let devices[2] = vecmax(m2)
-  let devices[3] = vecmax(m3)
-  let devices[4] = vecmax(dn)
-  let devices[5] = vecmax(dp)
-  let stress = vecmax(devices)
-  set stress$k = "$&stress"
+  write commutation_{$k}.raw
   echo case $k half $halves[$k] ipk $currents[$k] fly_error $errors[$k] peak $&peak under $&under
-  echo case $k stress M0 M1 M2 M3 damper nfet and pfet $&devices
+
+  * Fallback-delay nodes against their rails, over the rising edges of G3C
+  * and F2 that these cases hold. The VBM refresh conducts while rf is more
+  * than 0.45 V above VBM, and M0 while VBAT - G0 is above 0.45 V.
+  let outside = (1 - settled) * 10
+  let d3_low = vecmin(v(xpwr.xdrv.d3) + outside)
+  let d3_high = vecmax(v(xpwr.xdrv.d3) - v(vdd) - outside)
+  let d2_low = vecmin(v(xpwr.xdrv.d2) - v(bot) + outside)
+  let d2_high = vecmax(v(xpwr.xdrv.d2) - v(top) - outside)
+  set d3_low$k = "$&d3_low"
+  set d3_high$k = "$&d3_high"
+  set d2_low$k = "$&d2_low"
+  set d2_high$k = "$&d2_high"
+  let m0_on = (v(vbat) - v(xpwr.g0)) gt 0.45
+  let refresh_on = (v(xpwr.xdrv.rf) - v(xpwr.vbm)) gt 0.45
+  let both_on = integ(m0_on * refresh_on * settled)
+  let both_ns = both_on[length(both_on) - 1] * 1e9
+  set refresh$k = "$&both_ns"
+  echo case $k d3 $&d3_low to VDD $&d3_high d2 BOT $&d2_low to TOP $&d2_high refresh with M0 $&both_ns ns
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* The smallest peak of the 50 mA cases checks the preload.
-compose lx_all    values $under1 $under2 $under3
-compose bot_all   values $under4 $under5 $under6
-compose small_all values $under2 $under5
-compose vsw_all   values $stress1 $stress2 $stress3 $stress4 $stress5 $stress6
-compose peak_all  values $peak1 $peak3 $peak4 $peak6
+* The smallest peak of the 50 mA cases checks the preload. Vectors are
+* filled element by element, because compose reads a list of negative
+* values as a subtraction.
+let lx_all = vector(3)
+let bot_all = vector(3)
+let small_all = vector(2)
+let peak_all = vector(4)
+let lx_all[0] = $under1
+let lx_all[1] = $under2
+let lx_all[2] = $under3
+let bot_all[0] = $under4
+let bot_all[1] = $under5
+let bot_all[2] = $under6
+let small_all[0] = $under2
+let small_all[1] = $under5
+let peak_all[0] = $peak1
+let peak_all[1] = $peak3
+let peak_all[2] = $peak4
+let peak_all[3] = $peak6
 
 let lx_under_v = vecmax(lx_all)
 let bot_under_v = vecmax(bot_all)
 let small_under_v = vecmax(small_all)
-let vsw_max_v = vecmax(vsw_all)
 let peak_min_ma = vecmin(peak_all) * 1e3
 echo lx_under_v = $&lx_under_v
 echo bot_under_v = $&bot_under_v
 echo small_under_v = $&small_under_v
-echo vsw_max_v = $&vsw_max_v
 echo peak_min_ma = $&peak_min_ma
+
+let d3_lows = vector(6)
+let d3_highs = vector(6)
+let d2_lows = vector(6)
+let d2_highs = vector(6)
+let refresh_all = vector(3)
+let d3_lows[0] = $d3_low1
+let d3_lows[1] = $d3_low2
+let d3_lows[2] = $d3_low3
+let d3_lows[3] = $d3_low4
+let d3_lows[4] = $d3_low5
+let d3_lows[5] = $d3_low6
+let d3_highs[0] = $d3_high1
+let d3_highs[1] = $d3_high2
+let d3_highs[2] = $d3_high3
+let d3_highs[3] = $d3_high4
+let d3_highs[4] = $d3_high5
+let d3_highs[5] = $d3_high6
+let d2_lows[0] = $d2_low1
+let d2_lows[1] = $d2_low2
+let d2_lows[2] = $d2_low3
+let d2_lows[3] = $d2_low4
+let d2_lows[4] = $d2_low5
+let d2_lows[5] = $d2_low6
+let d2_highs[0] = $d2_high1
+let d2_highs[1] = $d2_high2
+let d2_highs[2] = $d2_high3
+let d2_highs[3] = $d2_high4
+let d2_highs[4] = $d2_high5
+let d2_highs[5] = $d2_high6
+let refresh_all[0] = $refresh4
+let refresh_all[1] = $refresh5
+let refresh_all[2] = $refresh6
+let d3_min_v = vecmin(d3_lows)
+let d3_max_v = vecmax(d3_highs)
+let d2_min_v = vecmin(d2_lows)
+let d2_max_v = vecmax(d2_highs)
+let refresh_overlap_ns = vecmax(refresh_all)
+echo d3_min_v = $&d3_min_v
+echo d3_max_v = $&d3_max_v
+echo d2_min_v = $&d2_min_v
+echo d2_max_v = $&d2_max_v
+echo refresh_overlap_ns = $&refresh_overlap_ns
 .endc
 
 .end

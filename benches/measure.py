@@ -15,6 +15,8 @@ import sys
 
 import numpy as np
 
+import devices
+
 
 class WaveformError(Exception):
     """A waveform file that is missing, empty or cannot be read."""
@@ -201,15 +203,15 @@ def worst_error_pct(time, wave, target, start, stop):
     return float(np.max(np.abs(samples - reference) / reference) * 100.0)
 
 
-def switch_stress(terminals, time=None, start=None, stop=None):
-    """Largest voltage between any two terminals of any switch.
+def device_stress(terminals, time=None, start=None, stop=None):
+    """Largest voltage between any two terminals of any device.
 
-    terminals maps a switch name to its list of terminal waveforms; returns (volts, switch).
+    terminals maps a device name to its list of terminal waveforms; returns (volts, device).
     """
     worst, where = -np.inf, ""
     for name, waves in terminals.items():
         if len(waves) < 2:
-            raise ValueError(f"switch {name} needs two or more terminals")
+            raise ValueError(f"device {name} needs two or more terminals")
         for first in range(len(waves)):
             for second in range(first + 1, len(waves)):
                 difference = waves[first] - waves[second]
@@ -277,6 +279,13 @@ def settling_time(time, wave, target, tolerance, start):
 # commands leave the sequencer on the same edge through their own buffers.
 GATE_LEAD = 2e-9
 
+# A fall of M2's drive counts as a turn-off once it has stayed low this long.
+M2_HOLD = 5e-9
+
+# Status output of the sequencer, high for a half period after each zero
+# state that it ended on its bound of clock edges
+TIMEOUT_NODE = "v(xdut.ztimeout)"
+
 
 def checked_run(waves):
     """The time vector, once every waveform is known to share it and to be finite."""
@@ -317,15 +326,20 @@ def m2_turnoffs(waves, stage):
     """Instants of every zero-current turn-off of M2 in the run.
 
     That turn-off is the fall of M2's gate drive while BOT is near ground (the
-    end of the zero state). At the end of S2 the gate falls with BOT from
-    VBAT/2, but its drive stays up, so it is not taken for a turn-off.
+    end of the zero state), after which the drive stays low for M2_HOLD. At the
+    end of S2 the gate falls with BOT from VBAT/2, but its drive stays up, so it
+    is not taken for a turn-off. A dip of the drive that recovers sooner, as at
+    the start of S2, is no turn-off either.
     """
     time = vector(waves, "time")
     bot = vector(waves, "v(bot)")
     drive = vector(waves, f"v({stage}.g2)") - bot
     level = 0.5 * float(np.median(flying_voltage(waves)))
     falls = falling_crossings(time, drive, level)
-    return falls[np.interp(falls, time, bot) < 0.2]
+    returns = rising_crossings(time, drive, level)
+    held = np.array([not np.any((returns > fall) & (returns < fall + M2_HOLD)) for fall in falls], dtype=bool)
+    near_ground = np.interp(falls, time, bot) < 0.2
+    return falls[held & near_ground]
 
 
 def residual_currents(waves, stage, start, stop):
@@ -335,12 +349,13 @@ def residual_currents(waves, stage, start, stop):
 
 
 def pulse_check(waves, stage, start, stop):
-    """Pulses from start to stop with no on-time or more than one, and the lowest turn-off current.
+    """Pulses from start to stop with no on-time or more than one, and the coil current at every M2 turn-off.
 
     Returns the begin instants of the pulses with no on-time, those of the
-    pulses with two or more, and the most negative coil current at the
-    zero-current turn-off of M2 that ends a pulse, in A. Only pulses that begin
-    and end inside the window count.
+    pulses with two or more, and the coil current at every zero-current
+    turn-off of M2 from start to stop, in A, whether it ends a pulse at the
+    sensor's zero, at a clock edge or anywhere else. Only pulses that begin and
+    end inside the window count.
     """
     time = checked_run(waves)
     if not (start < stop and start < time[-1] and stop > time[0]):
@@ -353,7 +368,6 @@ def pulse_check(waves, stage, start, stop):
     inside = (intervals[:, 0] >= start) & (intervals[:, 1] <= stop)
     if not np.any(inside):
         raise WaveformError(f"no whole pulse from {start:.4g} s to {stop:.4g} s")
-    following = np.append(intervals[1:, 0], np.inf)[inside]
     begins, ends = intervals[inside].T
 
     # on-times inside each pulse
@@ -361,41 +375,43 @@ def pulse_check(waves, stage, start, stop):
     counts = np.array([np.count_nonzero((starts >= begin - GATE_LEAD) & (starts <= end))
                        for begin, end in zip(begins, ends)])
 
-    # M2 turn-off that ends each pulse
-    # A zero state cut at a clock edge turns M2 off a driver delay after ton_start
-    # falls, so each pulse owns the time up to the next pulse. The last fall in
-    # that span is taken, because M2's gate can dip at the start of S2.
-    turnoffs = m2_turnoffs(waves, stage)
-    ending = []
-    for begin, limit in zip(begins - GATE_LEAD, following - GATE_LEAD):
-        owned = turnoffs[(turnoffs >= begin) & (turnoffs < limit)]
-        if len(owned):
-            ending.append(owned[-1])
-    if not ending:
-        raise WaveformError(f"no zero-current turn-off of M2 ends a pulse from {start:.4g} s to {stop:.4g} s")
-    currents = np.interp(ending, time, vector(waves, "i(l1)"))
+    # every M2 turn-off of the window
+    turnoffs = within_window(m2_turnoffs(waves, stage), start, stop)
+    if not len(turnoffs):
+        raise WaveformError(f"no zero-current turn-off of M2 from {start:.4g} s to {stop:.4g} s")
+    currents = np.interp(turnoffs, time, vector(waves, "i(l1)"))
 
-    return begins[counts == 0], begins[counts > 1], float(np.min(currents))
+    return begins[counts == 0], begins[counts > 1], currents
+
+
+def zero_timeouts(waves):
+    """Zero states that the sequencer ended on its bound of clock edges, from its status output."""
+    time = vector(waves, "time")
+    level = 0.5 * float(np.median(vector(waves, "v(vdd)")))
+    return len(rising_crossings(time, vector(waves, TIMEOUT_NODE), level))
 
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-def power_stage(waves, stage):
-    """The terminal waveforms of M0 to M3 (body terminals included).
+def stage_terminals(waves, deck, stage):
+    """The terminal waveforms of every stressed device of the deck (devices.py), by device path."""
+    try:
+        found = devices.stage_devices([deck], stage)
+    except devices.NetlistError as error:
+        raise WaveformError(str(error)) from None
+    ground = np.zeros_like(vector(waves, "time"))
+    return {name: [ground if node == devices.GROUND else vector(waves, f"v({node})") for node in nodes]
+            for name, _, nodes in found}
 
-    stage is the instance path of alt3lvl_power, such as xdut.xpwr.
-    """
-    vbat, top, bot, lx = (vector(waves, name) for name in ("v(vbat)", "v(top)", "v(bot)", "v(lx)"))
-    gates = [vector(waves, f"v({stage}.g{index})") for index in range(4)]
-    ground = np.zeros_like(vbat)
-    return {
-        "M0": [vbat, top, gates[0]],
-        "M1": [top, lx, gates[1]],
-        "M2": [lx, bot, gates[2]],
-        "M3": [bot, ground, gates[3]],
-    }
+
+def stress(waves, options, start, stop):
+    """Largest terminal pair of any stressed device from start to stop; the device goes to stderr."""
+    volts, device = device_stress(stage_terminals(waves, options.deck, options.stage),
+                                  vector(waves, "time"), start, stop)
+    print(f"largest terminal pair: {volts:.4f} V on {device}", file=sys.stderr)
+    return volts
 
 
 def flying_voltage(waves):
@@ -434,12 +450,16 @@ def report(figures, out=None):
         print(f"{name} = {value:.6g}", file=out or sys.stdout)
 
 
-def pulse_figures(waves, stage, start, stop):
-    no_on_time, extra_on_time, turnoff_min = pulse_check(waves, stage, start, stop)
+def pulse_figures(waves, stage):
+    """Pulse and turn-off figures over the whole run, so no event before a measuring window is missed."""
+    time = vector(waves, "time")
+    no_on_time, extra_on_time, currents = pulse_check(waves, stage, time[0], time[-1])
     return {
         "pulses_no_ontime":    float(len(no_on_time)),
         "pulses_extra_ontime": float(len(extra_on_time)),
-        "turnoff_min_ma":      turnoff_min * 1e3,
+        "turnoff_min_ma":      float(np.min(currents)) * 1e3,
+        "turnoff_max_ma":      float(np.max(currents)) * 1e3,
+        "zero_timeouts":       float(zero_timeouts(waves)),
     }
 
 
@@ -448,7 +468,6 @@ def steady(waves, options):
     start, stop = whole_periods(time, options.start, options.period)
     vout = vector(waves, "v(vout)")
     load = [(vout, vector(waves, "i(viload)"))]
-    stress, _ = switch_stress(power_stage(waves, options.stage), time, start, stop)
     residual = residual_currents(waves, options.stage, start, stop)
     pulse_starts = within_window(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9), start, stop)
     s2_starts = within_window(falling_crossings(time, vector(waves, f"v({options.stage}.g3)"), 0.9), start, stop)
@@ -457,7 +476,7 @@ def steady(waves, options):
         "eff_pct": efficiency_pct(time, supplies(waves), load, storage(waves, options), start, stop),
         "vout_err_pct": worst_error_pct(time, vout, options.vout, start, stop),
         "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
-        "vsw_max_v": stress,
+        "vsw_max_v": stress(waves, options, start, stop),
         "vfly_mean_v": mean(time, flying_voltage(waves), start, stop),
         "pulses": float(len(pulse_starts)),
         "s2_pulses": float(len(s2_starts)),
@@ -465,19 +484,18 @@ def steady(waves, options):
     }
     if len(residual):
         figures["residual_ma"] = float(np.max(np.abs(residual)) * 1e3)
-    figures.update(pulse_figures(waves, options.stage, start, stop))
+    figures.update(pulse_figures(waves, options.stage))
     return figures
 
 
 def loadstep(waves, options):
     time = vector(waves, "time")
     start, stop = options.start, time[-1]
-    stress, _ = switch_stress(power_stage(waves, options.stage), time, start, stop)
     return {
         "vout_err_pct": worst_error_pct(time, vector(waves, "v(vout)"), options.vout, start, stop),
         "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
-        "vsw_max_v": stress,
-        **pulse_figures(waves, options.stage, start, stop),
+        "vsw_max_v": stress(waves, options, start, stop),
+        **pulse_figures(waves, options.stage),
     }
 
 
@@ -487,8 +505,8 @@ def startup(waves, options):
     if not len(pulses):
         raise WaveformError("the converter never started a pulse")
     settle = settling_time(time, vector(waves, "v(vout)"), options.vout, options.vout * options.band / 100, pulses[0])
-    stress, _ = switch_stress(power_stage(waves, options.stage), time, time[0], time[-1])
-    return {"first_pulse_us": pulses[0] * 1e6, "settle_us": settle * 1e6, "vsw_max_v": stress}
+    return {"first_pulse_us": pulses[0] * 1e6, "settle_us": settle * 1e6,
+            "vsw_max_v": stress(waves, options, time[0], time[-1]), **pulse_figures(waves, options.stage)}
 
 
 def precharge(waves, options):
@@ -498,8 +516,7 @@ def precharge(waves, options):
         raise WaveformError(f"the run ends at {time[-1]:.3g} s, before the check at {instant:.3g} s")
     vfly = value_at(time, flying_voltage(waves), instant)
     half = value_at(time, vector(waves, "v(vbat)"), instant) / 2
-    stress, _ = switch_stress(power_stage(waves, options.stage), time, time[0], time[-1])
-    return {"vfly_err_pct": abs(vfly - half) / half * 100.0, "vsw_max_v": stress}
+    return {"vfly_err_pct": abs(vfly - half) / half * 100.0, "vsw_max_v": stress(waves, options, time[0], time[-1])}
 
 
 def quiescent(waves, options):
@@ -510,7 +527,23 @@ def quiescent(waves, options):
             "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)))}
 
 
-BENCHES = {"steady": steady, "loadstep": loadstep, "startup": startup, "precharge": precharge, "quiescent": quiescent}
+def commutation(waves, options):
+    """Largest terminal pair of any stressed device over every case of the commutation bench.
+
+    Each case is a run of its own, written to RAW with _1, _2 ... before its
+    extension. The first --start seconds of a case are left out, because its
+    operating point holds LX at the preload voltage.
+    """
+    raw = pathlib.Path(options.raw)
+    worst = -np.inf
+    for case in range(1, options.cases + 1):
+        case_waves = read_raw(raw.with_name(f"{raw.stem}_{case}{raw.suffix}"))
+        time = vector(case_waves, "time")
+        worst = max(worst, stress(case_waves, options, options.start, time[-1]))
+    return {"vsw_max_v": worst}
+
+
+BENCHES = {"steady": steady, "commutation": commutation, "loadstep": loadstep, "startup": startup, "precharge": precharge, "quiescent": quiescent}
 
 
 def main(argv=None):
@@ -527,20 +560,26 @@ def main(argv=None):
     parser.add_argument("--ramp", type=float, default=None, help="start of the battery ramp, s")
     parser.add_argument("--after", type=float, default=None, help="check time after the ramp starts, s")
     parser.add_argument("--stage", default=None, help="instance path of the power stage, such as xdut.xpwr")
+    parser.add_argument("--cases", type=int, default=None, help="number of commutation cases")
+    parser.add_argument("--deck", default=None, help="the run's deck, whose devices the stress figure counts")
     parser.add_argument("--log", default=None, help="run log holding the analysis time")
     options = parser.parse_args(argv)
 
-    needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout", "stage"],
-              "loadstep": ["start", "vout", "stage"],
-              "startup": ["vout", "band", "stage"],
-              "precharge": ["ramp", "after", "stage"],
-              "quiescent": ["cout", "cfly", "coil", "period", "start"]}[options.bench]
+    needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout", "stage", "deck"],
+              "loadstep": ["start", "vout", "stage", "deck"],
+              "startup": ["vout", "band", "stage", "deck"],
+              "precharge": ["ramp", "after", "stage", "deck"],
+              "quiescent": ["cout", "cfly", "coil", "period", "start"],
+              "commutation": ["cases", "start", "stage", "deck"]}[options.bench]
     missing = [name for name in needed if getattr(options, name) is None]
     if missing:
         parser.error(f"{options.bench} needs {', '.join('--' + name for name in missing)}")
+    if options.cases is not None and options.cases < 1:
+        parser.error("--cases must be 1 or more")
 
     try:
-        figures = BENCHES[options.bench](read_raw(options.raw), options)
+        waves = None if options.bench == "commutation" else read_raw(options.raw)
+        figures = BENCHES[options.bench](waves, options)
         if options.log is not None:
             figures["analysis_s"] = analysis_seconds(options.log)
     except WaveformError as error:

@@ -55,12 +55,13 @@ Rload    vout    0        1k
 
 .save v(vbat) v(vdd) v(vout) v(top) v(bot) v(lx) i(l1)
 .save v(xpwr.g0) v(xpwr.g1) v(xpwr.g2) v(xpwr.g3) v(xpwr.dn) v(xpwr.dp) v(xpwr.vbm)
+.include stress_xpwr.inc
 
 .tran 1u 800u 0 1u
 
 .control
 run
-write precharge.raw v(vbat) v(vdd) v(vout) v(top) v(bot) v(lx) i(l1) v(xpwr.g0) v(xpwr.g1) v(xpwr.g2) v(xpwr.g3) v(xpwr.dn) v(xpwr.dp)
+write precharge.raw
 rusage time
 .endc
 

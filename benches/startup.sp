@@ -27,7 +27,7 @@ Rload load    0 1k
 
 .control
 run
-write startup.raw v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1) v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+write startup.raw
 rusage time
 .endc
 

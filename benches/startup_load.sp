@@ -27,7 +27,7 @@ Rload load    0 500
 
 .control
 run
-write startup_load.raw v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1) v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+write startup_load.raw
 rusage time
 .endc
 

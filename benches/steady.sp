@@ -23,7 +23,7 @@ Iload load    0 1m
 
 .control
 run
-write steady.raw v(vbat) i(vibat) v(vdd) i(vidd) v(vout) i(viload) v(top) v(bot) v(lx) i(l1) v(xdut.xpwr.g0) v(xdut.xpwr.g1) v(xdut.xpwr.g2) v(xdut.xpwr.g3) v(xdut.tonstart)
+write steady.raw
 rusage time
 .endc
 

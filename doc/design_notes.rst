@@ -599,9 +599,136 @@ on-time of about 18 mA never ended at zero current, M2 and M3 stayed on to
 the next clock edge, the coil reached -140 mA, VOUT fell by 19 % and VFLY
 rose by 10 %, while the steady run at ss_hot and 2.5 V gave 5.0 % of VOUT
 error. The measurement printed a lowest turn-off current of -2.75 mA for
-that run, so turnoff_min_ma does not see an M2 turn-off at a clock edge
-with the sensor silent, which must be mended with the zero-state kill.
+that run, because the event at 46.5 us fell before the 50 us measuring
+window, and the pulse figures then counted only pulses inside the window.
+A turn-off at a clock edge was counted. The pulse figures now count every
+pulse and every M2 turn-off of the run (note 35).
 The reworked regcomp is therefore not kept, and the regcomp, level shifter
 and drivers of the last green CI run are built in again. The sequencer
 still follows any pulse on REGLOW; a strobe that waits for the comparator
 to settle belongs with the sequencer testbench.
+
+35 The stress figures counted four devices of a hundred
+=======================================================
+
+The whole-converter stress figures took the terminal pairs of M0 to M3 only,
+and the pulse figures counted the pulses inside the measuring window. A
+steady run at ff_cold and 2.5 V (`signoff sim` on the sources of commit
+8a6f13e, schematic) read with every terminal saved gave 1.81 V on M0 to M3
+but 2.61 V on the M3 fallback delay (XMD31 and XMD33, d3 at -0.72 V with VDD
+at 1.89 V), 2.49 V on the M2 request NAND (its stack node xr21 at 2.48 V),
+2.30 V on the sensor's input switch (its source node lifted to 2.30 V for
+about 2 ns as LX rose to VOUT at the zero-current turn-off with the sensor
+still enabled), and 1.99 V to 2.06 V on the damper, its gate drivers and the
+BOT sense. A repeat with Gear integration gave the same devices within
+0.05 V, so these are not integration artefacts. benches/devices.py now lists
+every 1.8 V transistor of the power stage and every other one with a
+terminal on LX, TOP or BOT (107 devices), `make saves` writes their terminal
+nodes into the benches, and measure.py takes the largest pair of any of them
+and names the device on stderr. The pulse figures now count every pulse and
+every M2 turn-off of the run, and a turn-off counts once M2's drive has
+stayed low for 5 ns, so a dip at the start of S2 is not taken for one.
+
+36 A double-tail regcomp met its offset
+=======================================
+
+A dynamic preamplifier (a 16 um x 2 um pair on a 12 uA tail) now integrates
+the input about 15 times before a separate pfet-input latch decides, so the
+latch mismatch that held note 29's designs is divided by that gain. Twenty
+fixed-seed samples give 0.83 mV sigma and +0.14 mV mean (`signoff sim`
+regcomp at tt, 20 samples, schematic), 9.9 ns (tt) to 13.9 ns (ss_hot) of
+delay and 0.39 pJ to 0.46 pJ per decision. REGLOW rests low while the strobe
+is low, and the output inverters have their nfet sources on the opposite
+latch output, so they switch on the difference of the two outputs and never
+on their common rise. The bench counts decisions in which REGLOW rose twice,
+fell while the strobe was high or was high when the strobe rose
+(reglow_glitches): 0 at every corner and in every sample, against 61 and 62
+for the two earlier output latches.
+
+Three failures were met on the way. Releasing the drain precharge with the
+tail let the pair's channel charge lift the drains to 2.1 V, so the release
+now lags the tail by about 3 ns. With a plain tail the drains fell to VSS at
+every decision and the reset recharged the whole pair (1.1 pJ), so the tail
+is opened once either output has switched. A high-threshold output inverter
+tripped at 0.84 V against a losing output that peaks at 0.70 V.
+
+37 A zero state that had seen the sign had no end but ZERO
+==========================================================
+
+A zero state that had seen a positive current ended only at ZERO from the
+sensor's latch, so a lost ZERO held M2 and M3 on until reset. The sequencer
+now also ends it at the fall of the sign, through a flop of its own, and ends
+a zero state that reaches a clock edge without either after six edges (one
+edge with no positive current). The bound covers the longest legitimate zero
+state, that of the first soft-start pulse into an empty output at ss and
+3.3 V: a 146 ns soft-start on-time gives a 47.7 mA peak, and the current
+decays to zero through the coil, 470 nF and about 2.8 ohm of switches in
+1.60 us (1.97 us with no switch resistance, and at most a quarter period
+of the coil and output capacitor, 2.33 us), against the 2.5 us that six edges
+give at least. Each such end restarts soft start and raises the status output
+ztimeout for one half period, which the benches count (zero_timeouts).
+
+The fccomp strobe is now set by REGLOW's rise and held to the end of the
+decision, and the decision at that edge reads the same register, so a dip of
+REGLOW can only lengthen the strobe. A level latch was tried first and took
+the REGLOW held by the earlier regcomp from the decision before, which gave
+an extra pulse in every testbench case. With the regcomp of note 36, which
+returns REGLOW low, the edge register serves.
+
+38 The zero-state kill waits for the sensor
+===========================================
+
+A new cell, alt3lvl_zerokill, raises ZERO when LX has sat within about
+0.1 V of VSS for a current-starved delay (15 ns at ss_cold), the sensor's
+blanking has ended (a device-for-device copy) and a 75 fF timer charged by a
+copy of the sensor's bias has run out, and SIGN still reads no positive
+current. Otherwise it passes the sensor's ZERO, and it holds until the
+sensor's enable falls. LX reaches the cell through one thick-oxide device. A
+timer from IBIAS kicked the shared reference node, and a 50 fF timer let the
+kill cut M2 at 11 mA to 13 mA at tt with the normal current, because SIGN
+rises only 25 ns (ff_cold) to 33 ns (tt) after the enable.
+
+The zerokill bench drives LX from VFLY and from VBAT - VFLY into the zero
+state after the shortest on-time, with 15 mA and with no positive current.
+On the drivers before note 39, the kill missed -5 mA after S2 at ss_hot
+(-5.17 mA at 2.5 V and -5.33 mA at 3.3 V, against -4.2 mA to -4.9 mA at the
+other corners; `signoff sim` zerokill at every corner, schematic), because
+the current falls at 0.21 mA/ns from the command while SIGN is not valid
+before about 25 ns. Biasing the sensor from the pulse start did not make
+SIGN valid sooner: with a 40 fF timer the kill then cut M2 at 13 mA to
+14 mA in the normal case at tt and ff_cold, and with the 75 fF timer the S2
+kill gave -5.75 mA at ss_hot and 3.3 V. With the drivers of note 39, whose
+damper waits for M2's last taper stage, the same cell ends such a zero
+state at -3.0 mA to -3.9 mA and the normal case at -2.5 mA to -3.0 mA at
+every corner and battery voltage (CI run on 22c015a), so the rows
+zerokill_cut, zerokill_normal_high and zerokill_normal_low are met. In the
+converter the minimum on-time (note 27) starts every zero state above 5 mA,
+so the kill is a safety net, and no steady, load-step or start-up run of
+that CI run needed it.
+
+40 The drivers' stack nodes are kicked past their rails
+========================================================
+
+Counted on every device (note 35), the stress rows miss on the inner nodes
+of the drivers' series stacks. Such a node floats while the device above or
+below it is off, and its only load is junction capacitance, so a gate edge
+of the stack kicks it past a rail: xr21 of the M2 request NAND reached
+2.47 V when G2C rose with ZERO high (steady, ff_cold, 2.5 V), xr11 of the M1
+request NAND -0.42 V when DP fell, xr01 of the M0 request NAND3 -0.21 V when
+m3off fell (commutation, ff_cold, 3.3 V), xda of the damper's pfet stack
+2.21 V, and xa32 of the M3 enable 2.17 V. m2onb rose to 1.99 V with VDD at
+1.89 V through the thick-oxide G2 sense, and m0on of the M0 off sense gave
+2.18 V across XMH7 at ss_cold and 3.3 V.
+
+A first repair, tried on a copy of the drivers and not built in, tied xr01,
+xr02, xr11 and xr21 to VDD through minimum pfets gated like the device below
+them, put G3C at the bottom of the M3 enable, moved the m2on inverter to
+thick oxide and narrowed XMS32. The commutation figure fell from 2.10 V to
+1.99 V and xr11 and xa32 left the list, but minimum ties still let a fast
+edge push xr01 to 2.15 V, m2on then dipped to -0.10 V through the thick
+pfet's overlap, and a reversed or wider damper stack moved its node to
+-0.53 V or cost the turnoff row its LX margin (-0.098 V at ss_cold). The
+sensor's input switch (XMSA, 2.23 V at tt, 2.5 V) and ZERO's overshoot from
+the kill cell need their own repairs. The rows vsw_steady, vsw_step,
+startup_vsw, precharge_vsw and commutation_vsw stay pending with their
+worst device each.

@@ -365,3 +365,116 @@ named are `signoff sim` runs of the benches unless the CI run is named.
      - margin
      - KLU, and the analysis time of every run recorded in the README.
      - README section 2. Open, as for K4.
+
+5 Review of the drawn core
+==========================
+
+The review of the build with the four drawn cells read the netlists, the
+benches and measurement, the layout scripts and the RTL, and a 30 us steady
+run at ff_cold 2.5 V and ss_cold 3.3 V that saved the damper currents, the
+drivers' inner nodes and VBM. Its nine findings are below, L1, L2, K1 and D1
+as revised in that review. Figures come from the schematic. The runs named
+are `signoff sim` runs of the benches on the working tree, or the CI run on
+commit 22c015a where it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - L1
+     - A zero state that had seen il_pos ended only at ZERO. A lost ZERO
+       held S3 until reset, and a -140 mA event at ss_cold 2.5 V took this
+       branch.
+     - blocking
+     - The sequencer ends the zero state at the fall of the sign on a flop
+       of its own, and a dead sensor after six edges (computed in design
+       note 37), with a return to soft start and the status output
+       ztimeout.
+     - Testbench cases j_sign_falls_without_zero, j_sign_short_pulse,
+       j_dead_sensor and j_sign_stuck_high, and the reference-model bench
+       (logic.failures 0 in 10 000 random pulses). Own rows
+       zero_timeouts on steady, loadstep and start-up: 0 in every run.
+   * - L2
+     - fc_strobe followed REGLOW combinationally, so a 1 ns dip cut the
+       fccomp strobe and VBAT-good read low.
+     - blocking
+     - The strobe is set by REGLOW's rise and held to the end of the
+       decision, and regcomp now returns REGLOW low while its strobe is
+       low (design notes 36 and 37).
+     - Testbench cases k_reglow_dip and the fccomp model that corrupts a
+       gapped strobe, with RSS checked against the modelled VFLY. The
+       case k_reglow_dip_held, with a comparator that holds REGLOW, fails
+       and is listed as a known miss. reglow_glitches 0 at every corner.
+   * - K1
+     - A kill armed on LX below BOT is armed at the command in S2 and cuts
+       M2 at the S2 peak; note 27's kill cut M2 at 10 mA to 33 mA.
+     - blocking
+     - The cell alt3lvl_zerokill arms on LX within about 0.1 V of VSS,
+       sensed through a thick-oxide device, waits a current-starved delay,
+       a copy of the sensor's blanking and a timer on the sensor's bias,
+       and then ends a zero state whose SIGN is low (note 38).
+     - zerokill bench, own rows, CI run on 22c015a: the normal case ends
+       at -2.5 mA to -3.0 mA, and a zero state with no positive current at
+       -3.0 mA to -3.9 mA, met at every corner and battery voltage.
+   * - D1
+     - The damper turned on 3.2 ns before M2 was off at ff_cold 2.5 V:
+       38 pJ a pulse, 2.0 % of the output power.
+     - margin
+     - The damper turns on once b2, the last stage of M2's own path, has
+       risen, and its pfet is 180 um wide (note 39).
+     - turnoff bench, own rows, CI run on 22c015a: overlap 0.19 ns to
+       0.37 ns, LX from -0.032 V to 1.29 V with +3 mA and -3.6 mA, met at
+       every corner.
+       Steady efficiency at ff_cold 2.5 V 88.7 % (85.5 % before; `signoff
+       run` on commit dedf613).
+   * - D2
+     - The fallback delay node d3 swung from -0.72 V to 2.46 V, putting
+       2.61 V on a 1.8 V pfet at every S2 pulse; d2 likewise.
+     - blocking
+     - Current-starved stages into MOS capacitors (note 39).
+     - Own rows fallback_m3_low, fallback_m3_high, fallback_m2_low and
+       fallback_m2_high: within 5 mV of the rails at every corner.
+   * - D3
+     - The VBM refresh conducted while M0 was on, 290 pC in 30 us at
+       ff_cold 2.5 V.
+     - margin
+     - The refresh is gated by NOR(F0, m0on), m0on sensed on G0.
+     - Own row refresh_overlap: 0 ns at every corner and battery voltage.
+   * - S1
+     - The stress figures counted M0 to M3 only. Counted on every device,
+       d3's devices saw 2.61 V, a request NAND 2.49 V and the sensor's
+       input switch 2.30 V (note 35).
+     - blocking
+     - measure.py takes every 1.8 V device of the power stage and on LX,
+       TOP or BOT from the netlist (benches/devices.py), and the benches
+       save their terminals (`make saves`). The commutation bench uses it
+       too (own row commutation_vsw).
+     - vsw_steady, vsw_step, startup_vsw, precharge_vsw and
+       commutation_vsw now read 1.94 V to 2.58 V and are missed, on the
+       drivers' series-stack nodes (XMR04, XMR13, XMR24, XMDA2), the M0
+       off sense XMH7 and the sensor's input switch XMSA; each row is in
+       signoff/pending with its device.
+   * - M1
+     - The pulse figures were held by no row and skipped pulses before the
+       window, which is how the -140 mA event printed -2.75 mA.
+     - margin
+     - Own rows on steady, loadstep, start-up and the loaded start-up for
+       pulses without or with two on-times, the lowest and highest
+       turn-off current and zero_timeouts, counted over the whole run.
+     - Every run of the CI run on 22c015a: no pulse without an on-time or
+       with two, turn-off currents -3.1 mA to +0.3 mA (+1.0 mA in a
+       mismatch sample), no timeout.
+   * - H1
+     - The kicked level shifter, the 1.5 um BOT sense and the reworked
+       regcomp were held back (note 34).
+     - margin
+     - All three are built in; regcomp has a double-tail preamplifier
+       (note 36).
+     - lvlshift_delay 0.67 ns to 1.40 ns (extracted), commutation
+       undershoot of BOT 0.173 V at worst (extracted drivers),
+       regcomp_offset_mismatch 0.83 mV sigma in 20 samples, all met.

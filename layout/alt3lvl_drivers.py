@@ -27,9 +27,11 @@ TAP_GAP      = 0.60
 TAP_HEIGHT   = 0.50
 TAPS_APART   = 0.90        # n-row tap to p-row tap, back to back
 ISLAND_GAP   = 0.50
+THICK_GAP    = 1.20        # keeps hvntm of neighbouring islands 0.7 um apart
 LVT_GAP      = 1.00
 SEGMENT_GAP  = 4.00        # thin-oxide devices to thick-oxide devices
 ROW_CLEAR    = 0.80        # row edge to its channel
+FEED_PAD     = 0.50        # tap beyond a feed, so the feed lands on the tap's metal
 TRACK_PITCH  = 1.00
 TRACK_WIDTH  = 0.30
 RISER_PITCH  = 1.00
@@ -70,10 +72,10 @@ def feed(net):
 # Netlist by domain: groups of (nfets, pfets) placed at one x
 # ----------------------------------------------------------------------------
 VDD_GROUPS = [
-    # damper
-    ([dev("dcb VSS dcb", "DAMPC ZERO", 0.5)], [dev("VDD xda dcb", "DAMPC ZERO", 1)]),
+    # damper, with its b2 devices in the thick-oxide segment
+    ([dev("xdb VSS xdb", "DAMPC ZERO", 1)], [dev("VDD xda dcb", "DAMPC ZERO", 1)]),
     ([dev("VSS DN", "dcb", 1)], [dev("VDD DN", "dcb", 2)]),
-    ([dev("VSS DP", "DN", 1)], [dev("VDD DP", "DN", 2)]),
+    ([dev("VSS DP", "DN", 2)], [dev("VDD DP", "DN", 2)]),
 
     # M1 request
     ([dev("r1b xr11 VSS", "G1C DP", 1)], [dev("VDD r1b VDD", "G1C DP", 1)]),
@@ -84,13 +86,14 @@ VDD_GROUPS = [
     ([dev("r2b xr21 VSS", "G2C zb", 1)], [dev("VDD r2b VDD", "G2C zb", 1)]),
     ([dev("VSS R2", "r2b", 1)], [dev("VDD R2", "r2b", 2)]),
 
-    # fallback delay
-    ([dev("VSS d3", "G3C", 0.42, 8)], [dev("VDD d3", "G3C", 0.42, 8)]),
-    ([dev("VSS g3d", "d3", 0.42, 8)], [dev("VDD g3d", "d3", 0.42, 8)]),
+    # fallback delay, its current limit gated from a VDD feed
+    ([dev("d3 xd3", "G3C", 0.42), dev("xd3 VSS", "VDD", 0.42, 5)], [dev("VDD d3", "G3C", 0.42), feed("VDD")]),
+    ([dev("VSS VSS", "d3", 5, 8)], []),
+    ([dev("VSS g3d", "d3", 0.42)], [dev("VDD g3d", "d3", 0.42)]),
 
     # The BOT sense sits beside the enable it drives, because wiring on
     # botlo delays the sensed turn-on of M3 directly.
-    ([dev("VSS botlo", "BOT", 0.42)], [dev("VDD botlo", "BOT", 0.42)]),
+    ([dev("VSS botlo", "BOT", 0.42)], [dev("VDD botlo", "BOT", 1.5)]),
     ([dev("VSS xa32", "botlo", 1.5), dev("xa32 en3b", "G3C", 2), dev("xa32 VSS", "g3d", 0.5)],
      [dev("VDD xa31", "botlo", 1), dev("xa31 en3b", "g3d", 2), dev("en3b VDD", "G3C", 1)]),
 
@@ -106,7 +109,8 @@ VDD_GROUPS = [
     ([dev("VSS m2on", "m2onb", 0.5)], [dev("VDD m2on", "m2onb", 1)]),
 ]
 
-VDD_THICK = ([dev("VSS m2onb", "G2", 2, 0.5)], [dev("VDD m2onb", "G2", 1, 0.5)])
+VDD_THICK = ([dev("VSS m2onb", "G2", 2, 0.5), dev("dcb xdb", "b2", 4, 0.5)],
+             [dev("VDD m2onb", "G2", 1, 0.5), dev("VDD dcb", "b2", 1, 0.5)])
 
 FLY_GROUPS = [
     ([feed("BOT")], [feed("TOP")]),
@@ -118,8 +122,9 @@ FLY_GROUPS = [
     ([dev("G1 BOT G1 BOT G1", "a1 a1 a1 a1", 6)], [dev("TOP G1", "a1", 4), dev("TOP G1", "b2", 8)]),
 
     # fallback delay, then the LX low sense beside the enable it drives
-    ([dev("BOT d2", "F2", 0.42, 4)], [dev("TOP d2", "F2", 0.42, 4)]),
-    ([dev("BOT f2d", "d2", 0.42, 4)], [dev("TOP f2d", "d2", 0.42, 4)]),
+    ([dev("d2 xd2", "F2", 0.42), dev("xd2 BOT", "TOP", 0.42, 2)], [dev("TOP d2", "F2", 0.42)]),
+    ([dev("BOT BOT", "d2", 4, 8)], []),
+    ([dev("BOT f2d", "d2", 0.42)], [dev("TOP f2d", "d2", 0.42)]),
     ([dev("lxl xlx", "LX", 0.42, 1), dev("BOT xlx BOT", "F2 F1", 0.42)],
      [dev("lxl TOP lxl", "LX LX", 4, 0.35, lvt=True)]),
 
@@ -134,8 +139,10 @@ FLY_GROUPS = [
 HI_GROUPS = [
     ([dev("VBM h1", "F0", 1)], [dev("VBAT h1", "F0", 2)]),
     ([dev("VBM h2", "h1", 4)], [dev("VBAT h2", "h1", 8)]),
-    ([dev("G0 VBM G0 VBM G0", "h2 h2 h2 h2", 8)], [dev("G0 VBAT G0", "h2 h2", 5)]),
-    ([dev("VBM TOP VBM", "h1 h1", 10)], []),
+    ([dev("G0 VBM G0 VBM G0", "h2 h2 h2 h2", 8)], [dev("G0 VBAT G0", "h2 h2", 3)]),
+    ([dev("VBM m0on", "G0", 0.42, 4)], [dev("VBAT m0on", "G0", 1, 0.35, lvt=True)]),
+    ([dev("rf VBM rf", "F0 m0on", 1)], [dev("VBAT xrf rf", "F0 m0on", 2)]),
+    ([dev("VBM TOP VBM", "rf rf", 10)], []),
     ([feed("VBM")], [feed("VBAT")]),
 ]
 
@@ -176,7 +183,7 @@ class Row:
             xc = x + STUB / 2
             self.ties.append((xc, 0.0))
             self.pins.append((xc, spec["feed"], self.y(0.0)))
-            end = x + STUB
+            end = x + STUB + FEED_PAD
         else:
             end = self.island(spec, x, segment["hv"])
         segment["x1"] = end
@@ -384,7 +391,7 @@ def domain(cell, name, groups, rails, base, heights, channels, thick=None, isola
         for row, specs in ((n_row, thick[0]), (p_row, thick[1])):
             row.segment(x, True)
             for spec in specs:
-                row.place(spec, ISLAND_GAP)
+                row.place(spec, THICK_GAP)
         x1 = max(n_row.x, p_row.x)
         sd.draw_box(cell, "hvi", db.DBox(x - 1.0, n_edge - 0.9, x1 + 1.0, p_edge + 0.9))
 

@@ -17,20 +17,42 @@ HALF = "alt3lvl_lvlshift_half"
 # ----------------------------------------------------------------------------
 # Floorplan (um, origin on the axis of symmetry)
 # ----------------------------------------------------------------------------
+Y_KICK     = -4.65         # kick drivers, thick pfets in an n-well at VDD
 Y_PULLDOWN = 3.20          # pull-down pair, substrate at VSS
 Y_LATCH    = 6.80          # latch and output pfets, n-well at VHI
 Y_OUTPUT   = 10.60         # output nfets, isolated p-well at VLO
 
 X_NMOS     = 1.00          # pull-down diffusion, inner edge
+X_KICK_P   = 0.605         # kick pfet diffusion, inner edge
+X_KICK_N   = 2.445         # kick nfet diffusion, inner edge
+X_CAP      = 2.50          # kick capacitor, inner edge
 X_LATCH    = 0.60          # latch pfet diffusion, inner edge
 X_OUTPUT   = 2.40          # output pair diffusions, inner edge
 X_INNER    = 0.40          # latch node riser beside the latch drain
 X_OUTER    = 1.935         # latch node riser over the pull-down drain
 X_DRIVE    = 3.335         # output riser over the output drains
 
+PULLDOWN_W = 1.5           # per finger, two fingers
+Y_DRAIN    = Y_PULLDOWN + PULLDOWN_W / 2
+
+GATE_ROW   = 0.325         # gate contact centre beyond the diffusion edge
+M2_HALF    = 0.145
+
+KICK_P_W   = 2.0
+KICK_N_W   = 1.0
+KICK_LEN   = 1.08          # diffusion of a one-finger thick device
+Y_KICK_N   = Y_KICK + KICK_P_W - KICK_N_W
+Y_KICK_IN  = Y_KICK + KICK_P_W + GATE_ROW
+Y_JOIN     = Y_KICK + 1.25 # kick drains and the bottom-plate contact
+KICK_WELL  = X_KICK_P + KICK_LEN + 0.33
+CAP        = 3.60
+Y_CAP      = Y_KICK - 1.20
+Y_STRAP    = 4.60          # top plate onto the outer riser
+
 TAP        = 0.41
 TAP_GAP    = 0.40          # thick-oxide diffusion to tap
-VSS_TAP    = Y_PULLDOWN + 2.0 + TAP_GAP
+VSS_TAP    = Y_PULLDOWN + PULLDOWN_W + TAP_GAP
+RAIL_TAP   = Y_KICK - 1.20
 VHI_TAP    = Y_LATCH + 2.0 + TAP_GAP
 VLO_TAP    = Y_OUTPUT + 1.0 + TAP_GAP
 
@@ -45,9 +67,6 @@ NWELL_Y0   = Y_LATCH - 0.50
 DNW_Y0     = HOLE_Y0 - RING_IN
 DNW_Y1     = HOLE_Y1 + RING_IN
 NWELL_Y1   = DNW_Y1 + RING_OUT
-
-GATE_ROW   = 0.325         # gate contact centre beyond the diffusion edge
-M2_HALF    = 0.145
 
 
 def strip(cell, name, x, y0, y1, width):
@@ -66,12 +85,12 @@ def draw_half(layout):
     half = layout.create_cell(HALF)
 
     # pull-down nfet, source / drain / source
-    pulldown = sd.mos(half, "nfet_g5v0d10v5", 2.0, 0.5, nf=2, x=X_NMOS, y=Y_PULLDOWN, gate="bottom")
+    pulldown = sd.mos(half, "nfet_g5v0d10v5", PULLDOWN_W, 0.5, nf=2, x=X_NMOS, y=Y_PULLDOWN, gate="bottom")
     for index in (0, 2):
         box = pulldown.terminal(index)
         sd.rect(half, "met1", box.left, box.top - 0.1, box.right, VSS_TAP + TAP / 2)
     sd.via_stack(half, X_OUTER, Y_PULLDOWN - GATE_ROW, "met1", "met2")
-    sd.via_stack(half, X_OUTER, Y_PULLDOWN + 1.0, "met1", "met2")
+    sd.via_stack(half, X_OUTER, Y_DRAIN, "met1", "met2")
 
     # Latch pfet, drain inside. Its gate is contacted on both sides so that
     # the two cross-coupling wires can take mirrored paths.
@@ -101,12 +120,47 @@ def draw_half(layout):
         sd.via_stack(half, X_OUTER, y - GATE_ROW, "met1", "met2")
 
     # latch node risers and the output riser
-    strip(half, "met2", X_OUTER, Y_PULLDOWN + 1.0 - M2_HALF, Y_OUTPUT - GATE_ROW + 0.16, 2 * M2_HALF)
-    strip(half, "met2", X_INNER, Y_PULLDOWN + 1.0 - M2_HALF, Y_LATCH + 1.0 + GATE_ROW + 0.16, 2 * M2_HALF)
-    bar(half, "met2", X_INNER - M2_HALF, X_OUTER, Y_PULLDOWN + 1.0, 2 * M2_HALF)
+    strip(half, "met2", X_OUTER, Y_DRAIN - M2_HALF, Y_OUTPUT - GATE_ROW + 0.16, 2 * M2_HALF)
+    strip(half, "met2", X_INNER, Y_DRAIN - M2_HALF, Y_LATCH + 1.0 + GATE_ROW + 0.16, 2 * M2_HALF)
+    bar(half, "met2", X_INNER - M2_HALF, X_OUTER, Y_DRAIN, 2 * M2_HALF)
     strip(half, "met2", X_DRIVE, Y_LATCH + 1.0 - 0.16, Y_OUTPUT + 0.5 + 0.16, 2 * M2_HALF)
 
+    draw_kick(half)
     return half, latch
+
+
+def draw_kick(half):
+    """Kick driver and capacitor of the latch node on the outer riser."""
+    kick_p = sd.mos(half, "pfet_g5v0d10v5", KICK_P_W, 0.5, nf=1, x=X_KICK_P, y=Y_KICK, gate="top")
+    kick_n = sd.mos(half, "nfet_g5v0d10v5", KICK_N_W, 0.5, nf=1, x=X_KICK_N, y=Y_KICK_N, gate="top")
+
+    # gates, reached from the input on the outer riser's line
+    p_pad = kick_p.gate_pads["top"]
+    n_pad = kick_n.gate_pads["top"]
+    sd.rect(half, "met1", p_pad.left, p_pad.bottom, n_pad.right, p_pad.top)
+    sd.via_stack(half, X_OUTER, Y_KICK_IN, "met1", "met2")
+
+    # pfet source to the VDD tap on the axis, nfet source to the VSS rail
+    source = kick_p.terminal(0)
+    sd.rect(half, "met1", 0.0, Y_KICK + 0.8, source.right, Y_KICK + 1.2)
+    source = kick_n.terminal(1)
+    sd.rect(half, "met1", source.left, RAIL_TAP + 0.1, source.right, source.top)
+
+    # drains joined and lifted to the bottom plate
+    drain_p = kick_p.terminal(1)
+    drain_n = kick_n.terminal(0)
+    sd.rect(half, "met1", drain_p.left, Y_JOIN - 0.15, drain_n.right, Y_JOIN + 0.15)
+    x_via = (drain_p.right + drain_n.left) / 2
+    sd.via_stack(half, x_via, Y_JOIN, "met1", "met3")
+
+    # Capacitor with its bottom plate on the driver. The top plate leaves
+    # on metal4 for the outer riser, which it reaches above the pull-down.
+    cap = sd.cap_mim_m3_1(half, X_CAP, Y_CAP, CAP, CAP)
+    sd.rect(half, "met3", x_via - 0.245, Y_JOIN - 0.245, cap["bottom"].left + 0.1, Y_JOIN + 0.245)
+    top_plate = cap["top"]
+    sd.rect(half, "met4", X_OUTER - 0.35, Y_JOIN + 0.5, top_plate.left + 0.5, Y_JOIN + 1.2)
+    sd.rect(half, "met4", X_OUTER - 0.35, Y_JOIN + 0.5, X_OUTER + 0.35, Y_STRAP + 0.245)
+    sd.via_stack(half, X_OUTER, Y_STRAP, "met2", "met4")
 
 
 # ----------------------------------------------------------------------------
@@ -171,10 +225,26 @@ def draw_cell(layout):
     y_in = pins["IN"].center().y
     sd.via_stack(top, p_gate.center().x, y_in, "met1", "met2")
     bar(top, "met2", -X_OUTER - M2_HALF, p_gate.center().x, y_in, 2 * M2_HALF)
-    strip(top, "met2", -X_OUTER, y_in - M2_HALF, Y_PULLDOWN - GATE_ROW, 2 * M2_HALF)
+    strip(top, "met2", -X_OUTER, Y_KICK_IN - M2_HALF, Y_PULLDOWN - GATE_ROW, 2 * M2_HALF)
     sd.via_stack(top, drain_n.center().x, -0.385, "met1", "met2")
     bar(top, "met2", drain_n.center().x, X_OUTER + M2_HALF, -0.385, 2 * M2_HALF)
-    strip(top, "met2", X_OUTER, -0.385 - M2_HALF, Y_PULLDOWN - GATE_ROW, 2 * M2_HALF)
+    strip(top, "met2", X_OUTER, Y_KICK_IN - M2_HALF, Y_PULLDOWN - GATE_ROW, 2 * M2_HALF)
+
+    # Kick drivers. Their thick-oxide n-well keeps 2 um from the input
+    # inverter's thin one, with its VDD tap on the axis and the VSS rail below.
+    sd.rect(top, "nwell", -KICK_WELL, Y_KICK - 0.33, KICK_WELL, Y_KICK + KICK_P_W + 0.33)
+    kick_tap = sd.tap(top, "ntap", -0.205, Y_KICK, 0.205, Y_KICK + KICK_P_W, hv=True)
+    rail = sd.tap(top, "ptap", -4.40, RAIL_TAP, 4.40, RAIL_TAP + TAP, hv=True)
+    sd.rect(top, "hvi", -4.70, RAIL_TAP - 0.30, 4.70, Y_KICK + KICK_P_W + 0.80)
+
+    # VDD down from the inverter's tap, VSS up the right edge
+    vdd = pins["VDD"]
+    sd.rect(top, "met1", vdd.left, -1.60, vdd.right, vdd.bottom + 0.1)
+    sd.rect(top, "met1", vdd.left, -1.60, 0.115, -1.30)
+    sd.rect(top, "met1", -0.115, kick_tap.top - 0.1, 0.115, -1.30)
+    sd.rect(top, "met1", 3.93, rail.bottom, 4.33, -1.00)
+    sd.rect(top, "met1", 3.15, -1.30, 4.33, -1.00)
+    sd.rect(top, "met1", 3.15, -1.30, 3.45, 0.95)
 
     # port labels
     for name, box in pins.items():

@@ -6,7 +6,8 @@
 
 module alt3lvl_seq #(
     parameter int PRECHARGE_CYCLES = 500,
-    parameter int SOFT_PULSES      = 64
+    parameter int SOFT_PULSES      = 64,
+    parameter int ZERO_EDGES       = 6
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -26,7 +27,8 @@ module alt3lvl_seq #(
     output logic sns_en,
     output logic ton_start,
     output logic reg_strobe,
-    output logic fc_strobe
+    output logic fc_strobe,
+    output logic zero_timeout
 );
 
   typedef enum logic [1:0] {
@@ -45,12 +47,15 @@ module alt3lvl_seq #(
     logic       pre_strobe;
     logic       bad;
     logic       ton_cut;
+    logic [2:0] zero_edges;
+    logic       timeout;
   } state_t;
 
-  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0};
+  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0};
 
   state_t state, state_rise, state_fall;
-  logic   ton_seen, pos_seen, zero_seen;
+  logic   ton_seen, pos_seen, zero_seen, sign_fell, reg_rose;
+  logic   stage_done, reg_high;
 
   // ----------------------------------------------------------------------------
   // Pulse events
@@ -71,14 +76,36 @@ module alt3lvl_seq #(
     if (!state.pulse) zero_seen <= 1'b0;
     else zero_seen <= 1'b1;
 
+  // A falling sign ends the zero state without the sensor's zero latch, so a
+  // lost ZERO cannot hold M2 and M3 on while the coil current turns negative.
+  always_ff @(negedge il_pos or negedge state.pulse)
+    if (!state.pulse) sign_fell <= 1'b0;
+    else sign_fell <= pos_seen;
+
+  assign stage_done = zero_seen || sign_fell;
+
+  // ----------------------------------------------------------------------------
+  // Decision event
+  // ----------------------------------------------------------------------------
+  // REGLOW seen rising holds the fccomp strobe and the decision to the end of
+  // the decision period, so a dip of REGLOW can only lengthen the strobe. An
+  // edge, not a level, because a comparator that holds its last answer shows
+  // a stale REGLOW when the decision opens.
+
+  always_ff @(posedge reg_low or negedge state.decided)
+    if (!state.decided) reg_rose <= 1'b0;
+    else reg_rose <= 1'b1;
+
+  assign reg_high = reg_low || reg_rose;
+
   // ----------------------------------------------------------------------------
   // Decisions at both clock edges
   // ----------------------------------------------------------------------------
 
   function automatic state_t next_state(state_t now, logic rising);
     state_t next = now;
-    logic   timed_out;
 
+    next.timeout = 1'b0;
     if (now.mode == PRECHARGE) begin
       next.pulse      = 1'b0;
       next.decided    = 1'b0;
@@ -106,7 +133,7 @@ module alt3lvl_seq #(
     // readings in a row return to PRECHARGE, so one wrong comparator decision
     // does not restart the converter.
     next.pre_strobe = 1'b0;
-    if (now.decided && reg_low) begin
+    if (now.decided && reg_high) begin
       next.bad = 1'b1;
       if (vbat_good) next.bad = 1'b0;
       else if (now.bad) begin
@@ -125,13 +152,19 @@ module alt3lvl_seq #(
       return next;
     end
 
-    // A zero state with no positive current by this edge ends here and keeps the sign.
-    timed_out = now.pulse && (ton_seen || now.ton_cut) && !pos_seen && !zero_seen;
-    if (now.pulse && !zero_seen) begin
-      if (timed_out) begin
+    // A zero state still running here has lost its sensor. With no positive
+    // current it ends at the first edge, otherwise after ZERO_EDGES edges,
+    // which outlast the zero state of the first soft-start pulse into an empty
+    // output (about 1.6 us at ss and 3.3 V, 2.33 us for a lossless LC). Either
+    // end keeps the sign, restarts soft start and raises zero_timeout.
+    if (now.pulse && !stage_done) begin
+      if (!pos_seen || now.zero_edges + 3'd1 >= ZERO_EDGES) begin
         next.pulse   = 1'b0;
         next.decided = 1'b0;
-      end
+        next.mode    = SOFT;
+        next.count   = '0;
+        next.timeout = 1'b1;
+      end else next.zero_edges = now.zero_edges + 3'd1;
       return next;
     end
 
@@ -143,10 +176,11 @@ module alt3lvl_seq #(
     if (!now.decided) next.decided = 1'b1;
     else begin
       next.decided = 1'b0;
-      if (reg_low) begin
-        next.pulse   = 1'b1;
-        next.ton_cut = 1'b0;
-        next.half_s2 = fc_high ^ next.sign;
+      if (reg_high) begin
+        next.pulse      = 1'b1;
+        next.ton_cut    = 1'b0;
+        next.zero_edges = '0;
+        next.half_s2    = fc_high ^ next.sign;
 
         // Soft start also ends after a fixed number of pulses, because a load
         // present at start-up can hold VOUT under VREF at the halved on-time.
@@ -185,19 +219,20 @@ module alt3lvl_seq #(
 
   assign running    = state.mode != PRECHARGE;
   assign on_time    = running && state.pulse && !ton_seen && !state.ton_cut;
-  assign zero_state = running && state.pulse && (ton_seen || state.ton_cut) && !zero_seen;
-  assign stage_idle = !state.pulse || zero_seen;
+  assign zero_state = running && state.pulse && (ton_seen || state.ton_cut) && !stage_done;
+  assign stage_idle = !state.pulse || stage_done;
 
-  assign g0         = on_time && state.half_s2;
-  assign g1         = on_time && !state.half_s2;
-  assign g2         = (on_time && state.half_s2) || zero_state;
-  assign g3         = !(on_time && state.half_s2);
-  assign damp       = stage_idle;
-  assign pre_en     = !running;
-  assign soft_start = state.mode == SOFT;
-  assign sns_en     = running && state.pulse && (ton_seen || state.ton_cut);
-  assign ton_start  = running && state.pulse;
-  assign reg_strobe = running && state.decided;
-  assign fc_strobe  = running ? state.decided && reg_low : state.pre_strobe;
+  assign g0           = on_time && state.half_s2;
+  assign g1           = on_time && !state.half_s2;
+  assign g2           = (on_time && state.half_s2) || zero_state;
+  assign g3           = !(on_time && state.half_s2);
+  assign damp         = stage_idle;
+  assign pre_en       = !running;
+  assign soft_start   = state.mode == SOFT;
+  assign sns_en       = running && state.pulse && (ton_seen || state.ton_cut);
+  assign ton_start    = running && state.pulse;
+  assign reg_strobe   = running && state.decided;
+  assign fc_strobe    = running ? state.decided && reg_high : state.pre_strobe;
+  assign zero_timeout = state.timeout;
 
 endmodule

@@ -7,7 +7,7 @@
 // The first node in the d_cosim instance's list is the vector's top bit.
 module alt3lvl_seq_cosim (
     input  logic [7:0]  in_bits,
-    output logic [10:0] out_bits
+    output logic [11:0] out_bits
 );
 
 `ifdef SETTLED
@@ -29,25 +29,26 @@ module alt3lvl_seq_cosim (
       .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
       .SOFT_PULSES     (SOFT_PULSES)
   ) sequencer (
-      .clk       (in_bits[7]),
-      .rst_n     (in_bits[6]),
-      .reg_low   (in_bits[5]),
-      .fc_high   (in_bits[4]),
-      .vbat_good (in_bits[3]),
-      .il_pos    (in_bits[2]),
-      .ton_done  (in_bits[1]),
-      .zero      (in_bits[0]),
-      .g0        (out_bits[10]),
-      .g1        (out_bits[9]),
-      .g2        (out_bits[8]),
-      .g3        (out_bits[7]),
-      .damp      (out_bits[6]),
-      .pre_en    (out_bits[5]),
-      .soft_start(out_bits[4]),
-      .sns_en    (out_bits[3]),
-      .ton_start (out_bits[2]),
-      .reg_strobe(out_bits[1]),
-      .fc_strobe (out_bits[0])
+      .clk         (in_bits[7]),
+      .rst_n       (in_bits[6]),
+      .reg_low     (in_bits[5]),
+      .fc_high     (in_bits[4]),
+      .vbat_good   (in_bits[3]),
+      .il_pos      (in_bits[2]),
+      .ton_done    (in_bits[1]),
+      .zero        (in_bits[0]),
+      .g0          (out_bits[11]),
+      .g1          (out_bits[10]),
+      .g2          (out_bits[9]),
+      .g3          (out_bits[8]),
+      .damp        (out_bits[7]),
+      .pre_en      (out_bits[6]),
+      .soft_start  (out_bits[5]),
+      .sns_en      (out_bits[4]),
+      .ton_start   (out_bits[3]),
+      .reg_strobe  (out_bits[2]),
+      .fc_strobe   (out_bits[1]),
+      .zero_timeout(out_bits[0])
   );
 
 endmodule

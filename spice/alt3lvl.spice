@@ -31,10 +31,12 @@ Aadc [clk_b rst_b reglow_b fchigh_b vbgood_b sign_b tondone_b zero_b]
 * Sequencer
 * ----------------------------------------------------------------------------
 Aseq [d_clk d_rst d_reglow d_fchigh d_vbgood d_sign d_tondone d_zero]
-+ [d_g0 d_g1 d_g2 d_g3 d_damp d_pre d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe] alt3lvl_seq
++ [d_g0 d_g1 d_g2 d_g3 d_damp d_pre d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe d_ztimeout] alt3lvl_seq
 
-Adac [d_g0 d_g1 d_g2 d_g3 d_damp d_pre d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe]
-+ [a_g0 a_g1 a_g2 a_g3 a_damp a_pre a_soft a_snsen a_tonstart a_regstrobe a_fcstrobe] seq_out
+* ztimeout is high for a half period after each zero state that the sequencer
+* ended at its edge bound, and is read by the benches only.
+Adac [d_g0 d_g1 d_g2 d_g3 d_damp d_pre d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe d_ztimeout]
++ [a_g0 a_g1 a_g2 a_g3 a_damp a_pre a_soft a_snsen a_tonstart a_regstrobe a_fcstrobe ztimeout] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.5n t_fall=0.5n)
 
 * ----------------------------------------------------------------------------
@@ -61,7 +63,8 @@ Xpwr VBAT VSS VDD TOP BOT LX VOUT g0c g1c g2c g3c dampc prec zero alt3lvl_power
 * Sensing and timing
 * ----------------------------------------------------------------------------
 Xbias VDD VSS IBIAS snsen tonstart isns iton alt3lvl_bias
-Xsns  VDD VSS LX snsen isns sign zero alt3lvl_sensor
+Xsns  VDD VSS LX snsen isns sign zsns alt3lvl_sensor
+Xzk   VDD VSS LX snsen isns sign zsns zero alt3lvl_zerokill
 Xlsfc VDD VSS fcstrobe VBAT VSS samph samphb alt3lvl_lvlshift
 Xfc   VBAT VSS VDD TOP VREF fcstrobe samph samphb fchigh vbgood alt3lvl_fccomp
 Xreg  VDD VSS VOUT VREF regstrobe reglow alt3lvl_regcomp

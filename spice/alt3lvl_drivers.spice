@@ -17,14 +17,17 @@
 * VDD domain: M3
 * ----------------------------------------------------------------------------
 * BOT low sense
-XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trips near 0.8 V, below BOT in S2 at 2.5 V (1.1 V)
-XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, so at most 4 uA flow in S2 at 2.5 V
+XMBL1 botlo BOT VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trips at 0.85 V to 1.0 V, below BOT in S2 at 2.5 V (1.1 V), fast enough for BOT at ss and 3.3 V
+XMBL2 botlo BOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, which limits the current drawn in S2 at 2.5 V
 
-* fallback delay
-XMD31 d3 G3C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, 8 ns to 15 ns per stage, so later than the slow M0 turn-off (5 ns to 8 ns)
-XMD32 d3 G3C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD33 g3d d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD34 g3d d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+* Fallback delay, a starved pull-down into a gate capacitor. The only devices
+* on d3 with a switching gate are minimum size, so G3C cannot kick d3 past a rail.
+XMD31 d3  G3C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast reset while M3 is off
+XMD32 d3  G3C xd3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMD35 xd3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ current limit, 22 ns to 44 ns, behind the slow M0 turn-off (10 ns to 24 ns)
+XMD36 VSS d3  VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 300 fF
+XMD33 g3d d3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMD34 g3d d3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * enable: G3C, and BOT low or the delay elapsed
 XMA31 en3b G3C   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-off of M3
@@ -65,15 +68,20 @@ XMR06 xr02 m2on VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 XMR07 R0 r0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the level shifter
 XMR08 R0 r0b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the level shifter
 
-* damper on for DAMPC or ZERO
-XMDA1 xda DAMPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR series pair
-XMDA2 dcb ZERO xda VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR series pair
-XMDA3 dcb DAMPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XMDA4 dcb ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XMDA5 DN dcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper nfet gate
-XMDA6 DN dcb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ damper nfet gate
-XMDA7 DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper pfet gate
-XMDA8 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ damper pfet gate
+* Damper on for DAMPC or ZERO, once b2, the last stage before M2's gate, has
+* risen. The damper then follows M2's own shifter and taper, and closes again
+* as b2 falls for the next M2 turn-on. b2 reaches VBAT in S2, so its devices
+* are thick oxide.
+XMDA1 xda  DAMPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMDA2 dcb  ZERO  xda VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XMDA9 dcb  b2    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the damper off while M2 is on
+XMDA3 xdb  DAMPC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ request
+XMDA4 xdb  ZERO  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ request
+XMDA10 dcb b2    xdb VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, b2 rises only to TOP (1.19 V at 2.5 V); on top of the stack, so the kick of b2's fall on the stack node lands across thick oxide
+XMDA5 DN   dcb   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper nfet gate
+XMDA6 DN   dcb   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ damper nfet gate
+XMDA7 DP   DN    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper pfet gate
+XMDA8 DP   DN    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ damper pfet gate, fast turn-on
 
 * M1 request: G1C and damper off
 XMR11 r1b G1C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
@@ -118,11 +126,13 @@ XMLX2 lxl LX xlx BOT sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 XMLX3 xlx F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ open in IDLE, so LX at VOUT draws no current
 XMLX4 xlx F1 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ armed through S1 as well, so lxl is low when F2 rises
 
-* fallback delay
-XMD21 d2 F2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD22 d2 F2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD23 f2d d2 TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD24 f2d d2 BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+* fallback delay, built as the M3 one
+XMD21 d2  F2  TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast reset while M2 is off
+XMD22 d2  F2  xd2 BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMD25 xd2 TOP BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ current limit, 9 ns at a 1.73 V domain to 37 ns at 1.19 V
+XMD26 BOT d2  BOT BOT sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 250 fF
+XMD23 f2d d2  TOP TOP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMD24 f2d d2  BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * enable: F2, and LX low or the delay elapsed with M1 off (G1 high)
 XMA21 n2b  F2  TOP  TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-off of M2
@@ -145,15 +155,24 @@ XMF28 G2 b2 BOT BOT sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=
 * ----------------------------------------------------------------------------
 * HI domain (VBM to VBAT): M0 and the VBM hold
 * ----------------------------------------------------------------------------
-XMH1 h1 F0 VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1, also gates the refresh switch
+XMH1 h1 F0 VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper 1
 XMH2 h1 F0 VBM VBM sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper 1
 XMH3 h2 h1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ taper 4
 XMH4 h2 h1 VBM VBM sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper 4
-XMH5 G0 h2 VBAT VBAT sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=12.16 ps=12.16 $ weak turn-off against M0's Miller charge, so BOT falls at about 1 V/ns
+XMH5 G0 h2 VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=7.16 ps=7.16 $ weak turn-off against M0's Miller charge, so BOT falls at 0.5 V/ns to 1.2 V/ns
 XMH6 G0 h2 VBM VBM sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=34.32 ps=34.32 $ fast turn-on of M0
 
-* refresh of VBM from TOP while M0 is off
-XMRF VBM h1 TOP VBM sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=21.16 ps=21.16 $ deep n-well, p-well at VBM; settles VBM within one idle period
+* M0 off sense, a low-threshold pfet against a weak nfet, so m0on falls only
+* once G0 is within about 0.3 V of VBAT
+XMH7 m0on G0 VBAT VBAT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold
+XMH8 m0on G0 VBM  VBM  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
+
+* refresh of VBM from TOP, only with M0 off and not requested
+XMH9  xrf  F0   VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR series pair
+XMH10 rf   m0on xrf  VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR series pair
+XMH11 rf   F0   VBM  VBM  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes the refresh a stage ahead of M0's turn-on
+XMH12 rf   m0on VBM  VBM  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR pull-down
+XMRF VBM rf TOP VBM sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=21.16 ps=21.16 $ deep n-well, p-well at VBM; settles VBM within one idle period
 XCH VBM VBAT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=96 $ 173 pF, twenty times M0's gate
 
 .ends alt3lvl_drivers

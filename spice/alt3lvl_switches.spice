@@ -17,6 +17,6 @@ XM3 BOT G3 VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=60 ad=176.9 as=176.9
 
 * damper
 XMDN LX DN VOUT VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=21.16 ps=21.16 $ conducts below VOUT
-XMDP LX DP VOUT VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=63.48 ps=63.48 $ about 70 ohm above VOUT, where the nfet has no overdrive and the well at VDD raises the pfet threshold
+XMDP LX DP VOUT VDD sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=29.58 as=29.58 pd=186.4 ps=186.4 $ about 25 ohm above VOUT, so a -3.6 mA residual holds LX within 0.3 V of VOUT; the nfet has no overdrive there and the well at VDD raises the pfet threshold
 
 .ends alt3lvl_switches

@@ -9,6 +9,7 @@ import re
 import numpy as np
 import pytest
 
+import devices
 import measure
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -154,17 +155,17 @@ def test_error_against_a_moving_target():
 
 
 @pytest.mark.parametrize("first, second", [(1.9, 1.6), (1.6, 1.9)])
-def test_switch_stress_in_both_orders(first, second):
+def test_device_stress_in_both_orders(first, second):
     ground = np.zeros(5)
     terminals = {"M0": [ground, np.full(5, first)], "M1": [np.full(5, second), ground, ground]}
-    volts, name = measure.switch_stress(terminals)
+    volts, name = measure.device_stress(terminals)
     assert volts == pytest.approx(1.9)
     assert name == ("M0" if first > second else "M1")
 
 
-def test_switch_stress_sees_a_negative_pair():
+def test_device_stress_sees_a_negative_pair():
     terminals = {"M2": [np.array([0.0, -0.7, 0.0]), np.array([1.65, 1.65, 1.65])]}
-    assert measure.switch_stress(terminals)[0] == pytest.approx(2.35)
+    assert measure.device_stress(terminals)[0] == pytest.approx(2.35)
 
 
 def test_crossings_tell_the_edges_apart():
@@ -217,19 +218,28 @@ def test_analysis_time_missing_raises(tmp_path):
 # Precharge bench
 # ----------------------------------------------------------------------------
 
+STAGE_DECK     = str(CASES / "stage_deck.sp")
+CONVERTER_DECK = str(CASES / "converter_deck.sp")
+
+
 def precharge_waves(time, top, stage):
     vbat = np.full_like(time, 3.0)
     zeros = np.zeros_like(time)
     return {"time": time, "v(vbat)": vbat, "v(top)": np.full_like(time, top), "v(bot)": zeros, "v(lx)": zeros,
             f"v({stage}.g0)": vbat, f"v({stage}.g1)": np.full_like(time, top), f"v({stage}.g2)": zeros,
-            f"v({stage}.g3)": np.full_like(time, 1.8)}
+            f"v({stage}.g3)": np.full_like(time, 1.8), "v(vdd)": np.full_like(time, 1.8), "v(vout)": zeros,
+            f"v({stage}.dp)": np.full_like(time, 1.8)}
+
+
+def precharge_command(path, stage="xpwr"):
+    return ["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", stage, "--deck", STAGE_DECK]
 
 
 @pytest.mark.parametrize("top, error", [(1.545, 3.0), (1.455, 3.0), (1.5, 0.0)])
 def test_precharge_known_answer(tmp_path, capsys, top, error):
     time = np.linspace(0, 800e-6, 801)
     path = write_binary(tmp_path / "precharge.raw", precharge_waves(time, top, "xpwr"))
-    code = measure.main(["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", "xpwr"])
+    code = measure.main(precharge_command(path))
     assert code == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["vfly_err_pct"]) == pytest.approx(error, abs=1e-6)
@@ -239,13 +249,13 @@ def test_precharge_known_answer(tmp_path, capsys, top, error):
 def test_precharge_check_after_the_run_fails(tmp_path):
     time = np.linspace(0, 400e-6, 401)
     path = write_binary(tmp_path / "precharge.raw", precharge_waves(time, 1.5, "xpwr"))
-    assert measure.main(["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", "xpwr"]) == 1
+    assert measure.main(precharge_command(path)) == 1
 
 
 def test_wrong_stage_path_fails(tmp_path, capsys):
     time = np.linspace(0, 800e-6, 801)
     path = write_binary(tmp_path / "precharge.raw", precharge_waves(time, 1.5, "xpwr"))
-    code = measure.main(["precharge", str(path), "--ramp", "20e-6", "--after", "500e-6", "--stage", "xdut.xpwr"])
+    code = measure.main(precharge_command(path, "xdut.xpwr"))
     assert code == 1
     assert "=" not in capsys.readouterr().out
 
@@ -318,11 +328,15 @@ def pulse_waves(pulses, step=0.5 * NS):
         "v(xdut.tonstart)": steps(time, ton_spans, 1.8),
         "v(vout)": np.full_like(time, 1.0), "i(viload)": np.full_like(time, 1e-3),
         "i(vibat)": np.full_like(time, 0.4e-3), "v(vdd)": np.full_like(time, 1.8), "i(vidd)": np.full_like(time, 10e-6),
+        f"v({STAGE}.dp)": np.full_like(time, 1.8), "v(xdut.srca)": np.zeros_like(time), "v(xdut.en)": np.zeros_like(time),
+        measure.TIMEOUT_NODE: np.zeros_like(time),
     }
 
 
 def check(waves, start=0.0, stop=None):
-    return measure.pulse_check(waves, STAGE, start, waves["time"][-1] if stop is None else stop)
+    """Pulses with no on-time, pulses with two, and the lowest coil current at an M2 turn-off."""
+    missing, extra, currents = measure.pulse_check(waves, STAGE, start, waves["time"][-1] if stop is None else stop)
+    return missing, extra, float(np.min(currents))
 
 
 def test_high_intervals_interpolate_and_mark_cut_ends():
@@ -412,7 +426,7 @@ def test_gate_dip_at_the_start_of_s2_is_not_the_turnoff():
     waves = pulse_waves([Pulse("s2", 0.5e-3)])
     dip = steps(waves["time"], [(begin_of(0) + 3.5 * NS, begin_of(0) + 4.5 * NS)], 0.6 * VFLY)
     waves[f"v({STAGE}.g2)"] -= dip
-    assert len(measure.m2_turnoffs(waves, STAGE)) == 2
+    assert len(measure.m2_turnoffs(waves, STAGE)) == 1
     assert check(waves)[2] == pytest.approx(0.5e-3, rel=1e-3)
 
 
@@ -472,20 +486,26 @@ def printed(capsys):
 def test_steady_prints_the_pulse_figures(tmp_path, capsys):
     waves = pulse_waves([Pulse("s1", -1.5e-3), Pulse("double", -3e-3), Pulse("s2", -1e-3)])
     path = write_binary(tmp_path / "steady.raw", waves)
-    code = measure.main(["steady", str(path), "--cout", "470e-9", "--cfly", "100e-9", "--coil", "4.7e-6",
-                         "--period", "1e-6", "--start", "0", "--vout", "1.0", "--stage", STAGE])
-    assert code == 0
+    assert measure.main(steady_command(path)) == 0
     figures = printed(capsys)
     assert list(figures) == ["vout_mean_v", "eff_pct", "vout_err_pct", "vfly_err_pct", "vsw_max_v", "vfly_mean_v",
-                             "pulses", "s2_pulses", "s1_pulses", "residual_ma",
-                             "pulses_no_ontime", "pulses_extra_ontime", "turnoff_min_ma"]
+                             "pulses", "s2_pulses", "s1_pulses", "residual_ma", "pulses_no_ontime",
+                             "pulses_extra_ontime", "turnoff_min_ma", "turnoff_max_ma", "zero_timeouts"]
     assert (figures["pulses"], figures["s2_pulses"]) == (3, 1)
     assert (figures["pulses_no_ontime"], figures["pulses_extra_ontime"]) == (0, 1)
     assert figures["turnoff_min_ma"] == pytest.approx(-3.0, rel=1e-3)
+    assert figures["turnoff_max_ma"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["zero_timeouts"] == 0
+    assert figures["vsw_max_v"] == pytest.approx(1.8)
+
+
+def steady_command(path, start="0"):
+    return ["steady", str(path), "--cout", "470e-9", "--cfly", "100e-9", "--coil", "4.7e-6", "--period", "1e-6",
+            "--start", start, "--vout", "1.0", "--stage", STAGE, "--deck", CONVERTER_DECK]
 
 
 def loadstep_command(path):
-    return ["loadstep", str(path), "--start", "0", "--vout", "1.0", "--stage", STAGE]
+    return ["loadstep", str(path), "--start", "0", "--vout", "1.0", "--stage", STAGE, "--deck", CONVERTER_DECK]
 
 
 def test_loadstep_prints_the_pulse_figures(tmp_path, capsys):
@@ -501,4 +521,141 @@ def test_loadstep_without_a_turnoff_prints_nothing(tmp_path, capsys):
     waves = pulse_waves([Pulse("s1", -1e-3)])
     waves[f"v({STAGE}.g2)"] = waves["v(bot)"].copy()
     assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_turnoff_before_the_window_counts(tmp_path, capsys):
+    # The window of the efficiency figures starts at the third pulse; a turn-off
+    # at -140 mA in the first pulse must still be printed.
+    waves = pulse_waves([Pulse("s1", -140e-3), Pulse("s2", -1e-3), Pulse("s1", -1e-3)])
+    assert measure.main(steady_command(write_binary(tmp_path / "steady.raw", waves), start="2e-6")) == 0
+    assert printed(capsys)["turnoff_min_ma"] == pytest.approx(-140.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(20e-3, -1e-3), (-1e-3, 20e-3)])
+def test_highest_turnoff_in_both_orders(tmp_path, capsys, first, second):
+    waves = pulse_waves([Pulse("s1", first), Pulse("s2", second)])
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 0
+    figures = printed(capsys)
+    assert (figures["turnoff_min_ma"], figures["turnoff_max_ma"]) == pytest.approx((-1.0, 20.0), rel=1e-3)
+
+
+def test_turnoff_at_a_clock_edge_counts():
+    # A zero state cut at the clock edge that ends the pulse, 600 ns after its start
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s1", -60e-3, end=601 * NS), Pulse("s2", -1e-3)])
+    assert check(waves)[2] == pytest.approx(-60e-3, rel=1e-3)
+
+
+def test_zero_timeouts_are_counted(tmp_path, capsys):
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s2", -1e-3), Pulse("s1", -1e-3)])
+    waves[measure.TIMEOUT_NODE] = steps(waves["time"], [(0.9e-6, 1.4e-6), (2.9e-6, 3.0e-6)], 1.8)
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 0
+    assert printed(capsys)["zero_timeouts"] == 2
+
+
+def test_missing_timeout_output_fails(tmp_path, capsys):
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    del waves[measure.TIMEOUT_NODE]
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Stress on every device
+# ----------------------------------------------------------------------------
+
+def test_stress_counts_the_damper_below_ground(tmp_path, capsys):
+    # LX 0.3 V below ground keeps every switch within 1.8 V, but puts 2.1 V
+    # between the gate of the off damper pfet (VDD) and its drain.
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s2", -1e-3)])
+    waves["v(lx)"] = waves["v(lx)"] - steps(waves["time"], [(0.5e-6, 0.52e-6)], 0.3)
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 0
+    capture = capsys.readouterr()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capture.out.splitlines())}
+    assert figures["vsw_max_v"] == pytest.approx(2.1)
+    assert "xdut.xpwr.xmdp" in capture.err
+
+
+def test_stress_counts_the_sensor_switch_on_lx():
+    # LX at VBAT - VFLY in S2 against a switch gate held 0.4 V below ground
+    waves = pulse_waves([Pulse("s2", -1e-3)])
+    waves["v(xdut.en)"] = np.full_like(waves["time"], -0.4)
+    terminals = measure.stage_terminals(waves, CONVERTER_DECK, STAGE)
+    assert measure.device_stress(terminals) == (pytest.approx(VBAT - VFLY + 0.4), "xdut.xmsa")
+
+
+def test_stress_device_list():
+    found = {name: nodes for name, _, nodes in devices.stage_devices([CONVERTER_DECK], STAGE)}
+    assert sorted(found) == ["xdut.xmsa", "xdut.xpwr.xm0", "xdut.xpwr.xm1", "xdut.xpwr.xm2", "xdut.xpwr.xm3",
+                             "xdut.xpwr.xmdp"]
+    assert found["xdut.xpwr.xm1"] == ["lx", "xdut.xpwr.g1", "top", "top"]
+    assert found["xdut.xpwr.xm3"] == ["bot", "xdut.xpwr.g3", "0", "0"]
+
+
+def test_stress_needs_every_terminal(tmp_path, capsys):
+    waves = pulse_waves([Pulse("s1", -1e-3)])
+    del waves[f"v({STAGE}.dp)"]
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves))) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    (".include none.inc\nXdut a b alt3lvl\n", "no such netlist"),
+    ("Xdut vbat 0 vdd top bot lx vout nocell\n", "no subcircuit nocell"),
+    (".include stage_cells.inc\nXdut vbat 0 vdd top alt3lvl\n", "has 7 ports"),
+    (".subckt open a\n", "not closed"),
+])
+def test_bad_netlists_raise(tmp_path, text, message):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + text)
+    (tmp_path / "stage_cells.inc").write_text((CASES / "stage_cells.inc").read_text())
+    with pytest.raises(devices.NetlistError, match=message):
+        devices.stage_devices([deck], STAGE)
+
+
+def test_stage_without_devices_raises():
+    with pytest.raises(devices.NetlistError, match="no transistor"):
+        devices.stage_devices([CONVERTER_DECK], "xdut.xnone")
+
+
+@pytest.mark.parametrize("deck, stage, saves", [
+    ("steady.sp", "xdut.xpwr", "stress_xdut.inc"), ("precharge.sp", "xpwr", "stress_xpwr.inc")])
+def test_committed_save_lists_are_fresh(tmp_path, deck, stage, saves):
+    benches = CASES.parents[1] / "benches"
+    library = sorted(str(path) for path in (CASES.parents[1] / "spice").glob("*.spice"))
+    output = tmp_path / saves
+    assert devices.main(["saves", str(benches / deck), "--library", *library, "--stage", stage,
+                         "--output", str(output)]) == 0
+    assert output.read_text() == (benches / saves).read_text(), f"benches/{saves} is stale: run make saves"
+
+
+# ----------------------------------------------------------------------------
+# Commutation bench
+# ----------------------------------------------------------------------------
+
+def commutation_case(lx_low, settle_spike=0.0):
+    time = np.linspace(0, 60e-9, 601)
+    waves = precharge_waves(time, 1.65, "xpwr")
+    waves["v(lx)"] = -steps(time, [(30e-9, 32e-9)], lx_low) + steps(time, [(1e-9, 3e-9)], settle_spike)
+    return waves
+
+
+def commutation_command(path, cases):
+    return ["commutation", str(path), "--cases", str(cases), "--start", "5e-9", "--stage", "xpwr",
+            "--deck", STAGE_DECK]
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.25), (0.25, 0.1)])
+def test_commutation_worst_over_cases(tmp_path, capsys, order):
+    # The damper pfet's gate sits at VDD (1.8 V), so LX 0.25 V below ground
+    # gives 2.05 V in whichever case it falls; a spike before 5 ns is left out.
+    for case, low in enumerate(order, start=1):
+        write_binary(tmp_path / f"commutation_{case}.raw", commutation_case(low, settle_spike=-1.0))
+    assert measure.main(commutation_command(tmp_path / "commutation.raw", 2)) == 0
+    assert printed(capsys)["vsw_max_v"] == pytest.approx(2.05)
+
+
+def test_commutation_missing_case_fails(tmp_path, capsys):
+    write_binary(tmp_path / "commutation_1.raw", commutation_case(0.1))
+    assert measure.main(commutation_command(tmp_path / "commutation.raw", 2)) == 1
     assert "=" not in capsys.readouterr().out

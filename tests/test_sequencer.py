@@ -26,20 +26,30 @@ def known_misses():
     return misses
 
 
-@functools.cache
-def run_bench():
+def run_make(target):
     for tool in ("make", "iverilog", "vvp"):
         if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, and the sequencer testbench needs make and Icarus Verilog")
-    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+            pytest.fail(f"{tool} is not on PATH, and the sequencer testbenches need make and Icarus Verilog")
+    result = subprocess.run(["make", "-s", target], cwd=ROOT, capture_output=True, text=True, timeout=600)
     output = result.stdout + result.stderr
     if result.returncode != 0:
-        pytest.fail(f"make logic exited with {result.returncode}:\n{output}")
+        pytest.fail(f"make {target} exited with {result.returncode}:\n{output}")
+    return output
+
+
+def bench_results(target, bench):
+    """Output, failure count and case verdicts of one testbench run by make."""
+    output = run_make(target)
     summary = re.search(r"^failures = (\d+)$", output, re.M)
     if summary is None:
-        pytest.fail(f"the sequencer testbench printed no summary line:\n{output}")
+        pytest.fail(f"the {bench} printed no summary line:\n{output}")
     cases = {name: verdict for verdict, name in re.findall(r"^(PASS|FAIL) (\S+)$", output, re.M)}
     return output, int(summary.group(1)), cases
+
+
+@functools.cache
+def run_bench():
+    return bench_results("logic", "sequencer testbench")
 
 
 def test_summary_agrees():
@@ -64,3 +74,35 @@ def test_cases_pass(capsys):
             print(f"\nknown miss {name} ({cases.get(name, 'not run')}): {reason}")
     unexpected = [name for name, verdict in cases.items() if verdict == "FAIL" and name not in misses]
     assert not unexpected, f"sequencer cases failed: {', '.join(unexpected)}\n{output}"
+
+
+# ----------------------------------------------------------------------------
+# Reference-model testbench and reset test
+# ----------------------------------------------------------------------------
+
+
+@functools.cache
+def run_check_bench():
+    return bench_results("logic-bench", "reference-model testbench")
+
+
+def test_check_bench_summary_agrees():
+    output, failures, cases = run_check_bench()
+    failed = [name for name, verdict in cases.items() if verdict == "FAIL"]
+    assert cases, f"the reference-model testbench reported no case:\n{output}"
+    assert (failures > 0) == bool(failed), output
+    assert re.findall(r"^failed: (\S+)$", output, re.M) == failed, output
+
+
+def test_check_bench_cases_pass():
+    output, _, cases = run_check_bench()
+    misses = known_misses()
+    unexpected = [name for name, verdict in cases.items() if verdict == "FAIL" and name not in misses]
+    assert not unexpected, f"sequencer cases failed against the reference model: {', '.join(unexpected)}\n{output}"
+
+
+def test_reset_leaves_no_unknown_output():
+    output = run_make("logic-reset")
+    found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
+    assert found is not None, f"the reset test printed no figure:\n{output}"
+    assert int(found.group(1)) == 0, output

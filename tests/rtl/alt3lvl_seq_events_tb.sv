@@ -22,10 +22,12 @@ module alt3lvl_seq_events_tb;
   localparam real CASE_LIMIT   = 40000.0;
   localparam int  STUCK_EDGES  = 12;
   localparam real LIGHT_IDLE   = 1.0e6;
+  localparam real REG_DIP      = 2.0;
 
   // Shortened counts, kept small so a case stays within a few hundred edges
   localparam int PRECHARGE_COUNT = 4;
   localparam int SOFT_COUNT      = 2;
+  localparam int ZERO_EDGES      = 6;
 
   // ----------------------------------------------------------------------------
   // Sequencer
@@ -34,10 +36,12 @@ module alt3lvl_seq_events_tb;
   logic clk, rst_n;
   logic reg_low, fc_high, vbat_good, il_pos, ton_done, zero;
   logic g0, g1, g2, g3, damp, pre_en, soft_start, sns_en, ton_start, reg_strobe, fc_strobe;
+  logic zero_timeout;
 
   alt3lvl_seq #(
       .PRECHARGE_CYCLES(PRECHARGE_COUNT),
-      .SOFT_PULSES     (SOFT_COUNT)
+      .SOFT_PULSES     (SOFT_COUNT),
+      .ZERO_EDGES      (ZERO_EDGES)
   ) dut (
       .clk       (clk),
       .rst_n     (rst_n),
@@ -57,7 +61,8 @@ module alt3lvl_seq_events_tb;
       .sns_en    (sns_en),
       .ton_start (ton_start),
       .reg_strobe(reg_strobe),
-      .fc_strobe (fc_strobe)
+      .fc_strobe (fc_strobe),
+      .zero_timeout(zero_timeout)
   );
 
   // ----------------------------------------------------------------------------
@@ -103,6 +108,11 @@ module alt3lvl_seq_events_tb;
   real        zero_offset;
   int         quiet_pulse;
   real        quiet_zero_after;
+  int         sign_pulse;
+  real        sign_drop_after;
+  bit         reg_returns;
+  real        reg_dip_at [0:1];
+  real        vfly_level;
   bit         double_at_start, double_at_return;
 
   // ----------------------------------------------------------------------------
@@ -142,6 +152,23 @@ module alt3lvl_seq_events_tb;
     if (reg_strobe_analog) reg_low_analog = vout_low;
   end
 
+  // A comparator that returns REGLOW low with its strobe, and dips of REGLOW
+  // placed from the strobe rise, as a glitching output latch gives them
+  always @(negedge reg_strobe_analog) if (reg_returns) reg_low_analog = 1'b0;
+
+  task automatic reg_dip(real at);
+    #(at);
+    if (reg_strobe_analog && reg_low_analog) begin
+      reg_low_analog = 1'b0;
+      #(REG_DIP);
+      if (reg_strobe_analog) reg_low_analog = vout_low;
+    end
+  endtask
+
+  always @(posedge reg_strobe_analog)
+    for (int i = 0; i < 2; i++)
+      if (reg_dip_at[i] >= 0.0) fork reg_dip(reg_dip_at[i]); join_none
+
   // A strobe shorter than the decision time leaves the fccomp latch unknown,
   // so any answer the sequencer takes from it shows as x.
   real fc_strobe_rise = -1.0e9;
@@ -160,6 +187,28 @@ module alt3lvl_seq_events_tb;
       fc_high_analog   = 1'bx;
       vbat_good_analog = 1'bx;
     end
+
+  // A gap in the strobe resets the divider taps while the sampling plates
+  // still hold the old charge, so both answers of that strobe are wrong.
+  real fc_strobe_fall = -1.0e9;
+  bit  fc_gap;
+  int  fc_gaps;
+
+  always @(negedge fc_strobe_analog) fc_strobe_fall = $realtime;
+
+  always @(posedge fc_strobe_analog) begin
+    fc_gap = $realtime - fc_strobe_fall < FC_DECIDE - EPS;
+    if (fc_gap) begin
+      fc_gaps          = fc_gaps + 1;
+      fc_high_analog   = 1'bx;
+      vbat_good_analog = 1'bx;
+      #(FC_DECIDE + EPS);
+      if (fc_strobe_analog) begin
+        fc_high_analog   = 1'bx;
+        vbat_good_analog = 1'bx;
+      end
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Battery
@@ -202,9 +251,29 @@ module alt3lvl_seq_events_tb;
     script_next    = 0;
   endtask
 
-  // Each pulse carries VFLY across VBAT/2
-  always @(posedge ton_start_analog)
-    if (alternate_half) vfly_high = !vfly_high;
+  // ----------------------------------------------------------------------------
+  // Flying capacitor
+  // ----------------------------------------------------------------------------
+  // Each S1 on-time lowers VFLY by one step and each S2 on-time raises it. The
+  // level starts half a step off VBAT/2, so alternating pulses keep crossing
+  // it. A case with fixed halves holds VFLY.
+
+  task automatic set_vfly(logic high);
+    vfly_high  = high;
+    vfly_level = high ? 0.5 : -0.5;
+  endtask
+
+  always @(negedge g0_analog)
+    if (alternate_half) begin
+      vfly_level = vfly_level + 1.0;
+      vfly_high  = vfly_level > 0.0;
+    end
+
+  always @(negedge g1_analog)
+    if (alternate_half) begin
+      vfly_level = vfly_level - 1.0;
+      vfly_high  = vfly_level > 0.0;
+    end
 
   // ----------------------------------------------------------------------------
   // On-time ramp
@@ -242,10 +311,12 @@ module alt3lvl_seq_events_tb;
   end
 
   task automatic sensor_run(int id, int index, real start);
-    bit  quiet = index == quiet_pulse;
+    bit  quiet     = index == quiet_pulse;
+    bit  sign_only = index == sign_pulse;
     real zero_time;
 
-    if (quiet) zero_time = quiet_zero_after < 0.0 ? -1.0 : $realtime + quiet_zero_after;
+    if (sign_only) zero_time = -1.0;
+    else if (quiet) zero_time = quiet_zero_after < 0.0 ? -1.0 : $realtime + quiet_zero_after;
     else if (zero_mode == ZERO_AT_EDGE) zero_time = start + zero_edge[index % 2] * HALF + zero_offset;
     else zero_time = $realtime + zero_after[index % 2];
 
@@ -253,6 +324,10 @@ module alt3lvl_seq_events_tb;
       if (!quiet) begin
         #(pos_delay);
         if (id == sensor_id && !zero_analog) il_pos_analog = 1'b1;
+      end
+      if (sign_only && sign_drop_after >= 0.0) begin
+        #(pos_delay + sign_drop_after);
+        if (id == sensor_id) il_pos_analog = 1'b0;
       end
       if (zero_time >= $realtime) begin
         #(zero_time - $realtime);
@@ -286,7 +361,8 @@ module alt3lvl_seq_events_tb;
   // either order. Every edge is logged, so a glitch of zero width counts.
 
   typedef enum int {
-    ON_RISE, ON_FALL, ZERO_STATE_RISE, TON_DONE_RISE, POS_RISE, ZERO_RISE, ANALOG_ON_RISE
+    ON_RISE, ON_FALL, ZERO_STATE_RISE, TON_DONE_RISE, POS_RISE, ZERO_RISE, ANALOG_ON_RISE,
+    POS_FALL, ZERO_STATE_FALL
   } event_t;
 
   localparam int LOG_SIZE = 4096;
@@ -342,6 +418,8 @@ module alt3lvl_seq_events_tb;
   always @(posedge il_pos)            log_event(POS_RISE);
   always @(posedge zero)              log_event(ZERO_RISE);
   always @(posedge on_command_analog) log_event(ANALOG_ON_RISE);
+  always @(negedge il_pos)            log_event(POS_FALL);
+  always @(negedge zero_state)        log_event(ZERO_STATE_FALL);
 
   // ----------------------------------------------------------------------------
   // Clock edges
@@ -412,16 +490,20 @@ module alt3lvl_seq_events_tb;
   real pulse_start    [0:MAX_PULSES-1];
   real pulse_end      [0:MAX_PULSES-1];
   bit  pulse_s2       [0:MAX_PULSES-1];
+  bit  pulse_soft     [0:MAX_PULSES-1];
   real pulse_on_end   [0:MAX_PULSES-1];
   real pulse_ton_done [0:MAX_PULSES-1];
   real pulse_pos      [0:MAX_PULSES-1];
   real pulse_zero     [0:MAX_PULSES-1];
+  real pulse_fall     [0:MAX_PULSES-1];
+  real pulse_zs_end   [0:MAX_PULSES-1];
 
   int   pulse_count, ended_count;
   bit   sign_model;
   real  last_edge, reg_rise, reg_fall, fc_rise, fc_fall, previous_start;
   real  start_time, end_time, analog_open, analog_finish;
-  logic start_fc_high;
+  logic start_fc_high, start_vfly_high;
+  real  start_vfly_level;
 
   always @(clk)                last_edge = $realtime;
   always @(posedge reg_strobe) reg_rise  = $realtime;
@@ -431,10 +513,11 @@ module alt3lvl_seq_events_tb;
 
   task automatic open_pulse();
     int   index = pulse_count;
-    logic expected_s2 = start_fc_high ^ sign_model;
+    logic expected_s2 = start_vfly_high ^ sign_model;
 
     pulse_start[index] = start_time;
     pulse_s2[index]    = g0 === 1'b1;
+    pulse_soft[index]  = soft_start === 1'b1;
 
     expect_true(distance(last_edge, start_time) < EPS, AT_EDGE,
                 $sformatf("pulse started at %0.3f ns, between clock edges", start_time));
@@ -445,8 +528,8 @@ module alt3lvl_seq_events_tb;
     expect_true(distance(fc_fall, start_time) < EPS && fc_rise >= reg_rise - EPS, FRESH,
                 $sformatf("pulse at %0.3f ns started without its own fc_strobe", start_time));
     expect_true(g0 === expected_s2 && g1 === !expected_s2, RSS,
-                $sformatf("pulse at %0.3f ns drove g0 %b g1 %b, RSS gives %s (fc_high %b, sign %b)",
-                          start_time, g0, g1, expected_s2 ? "S2" : "S1", start_fc_high, sign_model));
+                $sformatf("pulse at %0.3f ns drove g0 %b g1 %b, RSS gives %s (VFLY %0.1f steps, fc_high %b, sign %b)",
+                          start_time, g0, g1, expected_s2 ? "S2" : "S1", start_vfly_level, start_fc_high, sign_model));
 
     previous_start = start_time;
     pulse_count    = pulse_count + 1;
@@ -458,6 +541,7 @@ module alt3lvl_seq_events_tb;
     real finish = end_time;
     int  on_times, zero_states;
     real ton_done_time, on_end, expected_on_end, pos_time, zero_time, expected_end;
+    real fall_time, zero_state_end;
     bit  returned;
 
     on_times      = count_events(ON_RISE, start, finish);
@@ -466,6 +550,8 @@ module alt3lvl_seq_events_tb;
     on_end        = last_event(ON_FALL, start, finish);
     pos_time      = first_event(POS_RISE, start, finish);
     zero_time     = first_event(ZERO_RISE, start, finish);
+    fall_time     = pos_time >= 0.0 ? first_event(POS_FALL, pos_time, finish) : -1.0;
+    zero_state_end = first_event(ZERO_STATE_FALL, start, finish);
 
     expect_true(on_times == 1, ONE_ON_TIME,
                 $sformatf("pulse from %0.3f ns to %0.3f ns held %0d on-times", start, finish, on_times));
@@ -484,9 +570,14 @@ module alt3lvl_seq_events_tb;
       expected_end = next_edge(zero_time);
       returned     = distance(finish, expected_end) < EPS ||
                      (on_edge(zero_time) && distance(finish, zero_time) < EPS);
+    end else if (fall_time >= 0.0) begin
+      expected_end = next_edge(fall_time);
+      returned     = distance(finish, expected_end) < EPS ||
+                     (on_edge(fall_time) && distance(finish, fall_time) < EPS);
     end else if (pos_time >= 0.0) begin
-      expected_end = -1.0;
-      returned     = 1'b0;
+      // A sign that never falls is ended by the edge bound
+      expected_end = next_edge(expected_on_end) + (ZERO_EDGES - 1) * HALF;
+      returned     = distance(finish, expected_end) < EPS;
     end else begin
       expected_end = next_edge(expected_on_end);
       returned     = distance(finish, expected_end) < EPS;
@@ -495,19 +586,23 @@ module alt3lvl_seq_events_tb;
                 $sformatf("pulse from %0.3f ns returned to IDLE at %0.3f ns, expected %0.3f ns",
                           start, finish, expected_end));
 
-    if (zero_time >= 0.0 && pos_time >= 0.0 && pos_time < finish - EPS) sign_model = 1'b1;
+    if ((zero_time >= 0.0 || fall_time >= 0.0) && pos_time >= 0.0 && pos_time < finish - EPS) sign_model = 1'b1;
 
     pulse_end[index]      = finish;
     pulse_on_end[index]   = on_end;
     pulse_ton_done[index] = ton_done_time;
     pulse_pos[index]      = pos_time;
     pulse_zero[index]     = zero_time;
+    pulse_fall[index]     = fall_time;
+    pulse_zs_end[index]   = zero_state_end;
     ended_count           = ended_count + 1;
   endtask
 
   always @(posedge ton_start) begin
-    start_time    = $realtime;
-    start_fc_high = fc_high;
+    start_time       = $realtime;
+    start_fc_high    = fc_high;
+    start_vfly_high  = vfly_high;
+    start_vfly_level = vfly_level;
     #(SETTLE);
     if (checking) open_pulse();
   end
@@ -634,6 +729,24 @@ module alt3lvl_seq_events_tb;
     if (battery_checks && rst_n === 1'b1 && !$isunknown(clk)) check_battery_edge(clk === 1'b1);
 
   // ----------------------------------------------------------------------------
+  // Zero-state timeouts
+  // ----------------------------------------------------------------------------
+
+  int  timeouts, expected_timeouts;
+  real timeout_rise;
+
+  always @(posedge zero_timeout) begin
+    timeout_rise = $realtime;
+    timeouts     = timeouts + 1;
+  end
+
+  always @(negedge zero_timeout)
+    if (checking)
+      expect_true(distance($realtime - timeout_rise, HALF) < EPS, CASE,
+                  $sformatf("zero_timeout high from %0.3f ns to %0.3f ns, not one half period",
+                            timeout_rise, $realtime));
+
+  // ----------------------------------------------------------------------------
   // Case control
   // ----------------------------------------------------------------------------
 
@@ -644,7 +757,6 @@ module alt3lvl_seq_events_tb;
     rst_n           = 1'b0;
 
     vout_low         = 1'b1;
-    vfly_high        = 1'b1;
     battery_good     = 1'b1;
     alternate_half   = 1'b1;
     ton_length       = 300.0;
@@ -658,6 +770,15 @@ module alt3lvl_seq_events_tb;
     zero_offset      = 0.0;
     quiet_pulse      = -1;
     quiet_zero_after = -1.0;
+    sign_pulse       = -1;
+    sign_drop_after  = -1.0;
+    reg_returns      = 1'b0;
+    reg_dip_at[0]    = -1.0;
+    reg_dip_at[1]    = -1.0;
+    fc_gaps          = 0;
+    timeouts         = 0;
+    expected_timeouts = 0;
+    set_vfly(1'b1);
     double_at_start  = 1'b0;
     double_at_return = 1'b0;
     scripted         = 1'b0;
@@ -707,6 +828,9 @@ module alt3lvl_seq_events_tb;
 
     expect_true(pulse_count == count && ended_count == count, CASE,
                 $sformatf("%0d pulses started and %0d ended, %0d expected", pulse_count, ended_count, count));
+    expect_true(timeouts == expected_timeouts, CASE,
+                $sformatf("%0d zero-state timeouts, %0d expected", timeouts, expected_timeouts));
+    expect_true(fc_gaps == 0, CASE, $sformatf("%0d fccomp strobes with a gap", fc_gaps));
   endtask
 
   task automatic begin_battery_case(string name, string readings, bit strict);
@@ -806,7 +930,7 @@ module alt3lvl_seq_events_tb;
   task automatic case_halves(string name, bit alternate, logic vfly);
     begin_case(name);
     alternate_half = alternate;
-    vfly_high      = vfly;
+    set_vfly(vfly);
     run_pulses(6);
     for (int i = 0; i < ended_count; i++) begin
       if (alternate && i > 0)
@@ -870,8 +994,9 @@ module alt3lvl_seq_events_tb;
     bit timed_out = zero_delay < 0.0;
 
     begin_case(name);
-    quiet_pulse      = 1;
-    quiet_zero_after = zero_delay;
+    quiet_pulse       = 1;
+    quiet_zero_after  = zero_delay;
+    expected_timeouts = timed_out;
     run_pulses(4);
     if (ended_count > 2) begin
       expect_true(pulse_pos[1] < 0.0 && (pulse_zero[1] < 0.0) == timed_out, CASE,
@@ -1031,6 +1156,65 @@ module alt3lvl_seq_events_tb;
     end_case(case_violations == 0);
   endtask
 
+  // The sign rises and falls with no ZERO from the sensor. The zero state must
+  // end at the fall, and the pulse at the next edge, with no timeout.
+  task automatic case_sign_falls(string name, real drop_after);
+    begin_case(name);
+    sign_pulse      = 1;
+    sign_drop_after = drop_after;
+    run_pulses(4);
+    if (ended_count > 2) begin
+      expect_true(pulse_zero[1] < 0.0 && pulse_fall[1] >= 0.0, CASE,
+                  $sformatf("pulse at %0.3f ns saw zero at %0.3f ns and the sign fall at %0.3f ns",
+                            pulse_start[1], pulse_zero[1], pulse_fall[1]));
+      expect_true(distance(pulse_zs_end[1], pulse_fall[1]) < EPS, CASE,
+                  $sformatf("zero state of the pulse at %0.3f ns ended at %0.3f ns, the sign fell at %0.3f ns",
+                            pulse_start[1], pulse_zs_end[1], pulse_fall[1]));
+      expect_true(distance(pulse_start[2], pulse_end[1] + HALF) < EPS, CASE,
+                  $sformatf("pulse after the sign fall started at %0.3f ns", pulse_start[2]));
+    end
+    end_case(case_violations == 0);
+  endtask
+
+  // A dead sensor in RUN: with no sign at all the zero state ends at the first
+  // edge, with a sign stuck high at the edge bound. Both count one timeout and
+  // restart soft start.
+  task automatic case_dead_sensor(string name, bit sign_stuck);
+    localparam int DEAD = SOFT_COUNT + 1;
+
+    begin_case(name);
+    if (sign_stuck) sign_pulse = DEAD;
+    else quiet_pulse = DEAD;
+    expected_timeouts = 1;
+    run_pulses(DEAD + 3);
+    if (ended_count > DEAD + 1) begin
+      expect_true(!pulse_soft[DEAD] && pulse_soft[DEAD+1], CASE,
+                  $sformatf("pulses at %0.3f ns and %0.3f ns ran with soft start %b and %b",
+                            pulse_start[DEAD], pulse_start[DEAD+1], pulse_soft[DEAD], pulse_soft[DEAD+1]));
+      expect_true(distance(timeout_rise, pulse_end[DEAD]) < EPS, CASE,
+                  $sformatf("timeout at %0.3f ns, the dead pulse ended at %0.3f ns", timeout_rise, pulse_end[DEAD]));
+    end
+    end_case(case_violations == 0);
+  endtask
+
+  // REGLOW dips for 2 ns inside a decision and again across its closing edge.
+  // The fccomp strobe must have no gap and every decision must still start a
+  // pulse. With a comparator that holds its last answer, REGLOW is already
+  // high when the decision opens.
+  task automatic case_reglow_dip(string name, bit returns);
+    begin_case(name);
+    reg_returns   = returns;
+    reg_dip_at[0] = 200.0;
+    reg_dip_at[1] = HALF - 1.5 * REG_DIP;
+    alternate_half = 1'b1;
+    run_pulses(6);
+    for (int i = 1; i < ended_count; i++)
+      expect_true(distance(pulse_start[i], pulse_end[i-1] + HALF) < EPS, CASE,
+                  $sformatf("pulse at %0.3f ns started %0.3f ns after the previous pulse ended",
+                            pulse_start[i], pulse_start[i] - pulse_end[i-1]));
+    end_case(case_violations == 0);
+  endtask
+
   // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
@@ -1095,6 +1279,14 @@ module alt3lvl_seq_events_tb;
     case_brownout_held("i_brownout_held");
     case_brownout_soft_start("i_brownout_soft_start");
     case_brownout_light_load("i_brownout_light_load");
+
+    case_sign_falls("j_sign_falls_without_zero", 80.0);
+    case_sign_falls("j_sign_short_pulse", 2.0);
+    case_dead_sensor("j_dead_sensor", 1'b0);
+    case_dead_sensor("j_sign_stuck_high", 1'b1);
+
+    case_reglow_dip("k_reglow_dip", 1'b1);
+    case_reglow_dip("k_reglow_dip_held", 1'b0);
 
     $display("failures = %0d", failures);
     for (int i = 0; i < failed_total; i++) $display("failed: %s", failed_names[i]);

@@ -39,67 +39,81 @@ block output passes a kit buffer before its adc_bridge.
 
 ## 2 Results
 
-The figures below come from the `signoff run signoff/alt3lvl.toml` of the
-CI run on commit 7d59629 (`.ci/run` in a clean clone with an empty HOME,
-eight cores), made in ngspice on the schematic (no layout is drawn yet),
-with the SystemVerilog sequencer co-simulated through d_cosim. The CI log
-prints the full table.
+The figures below come from the `signoff run signoff/alt3lvl.toml` of a
+`.ci/run` in a clean clone of commit 22c015a (empty HOME, eight cores), made
+in ngspice on the schematic of every cell, with the SystemVerilog sequencer
+co-simulated through d_cosim. The CI log prints the full table. The
+sequencer draws no current in d_cosim, so the efficiency and quiescent
+figures leave out the logic.
 
 | Row | Corner, VBAT | Figure | Limit | Status |
 |---|---|---|---|---|
 | precharge_vfly | all corners | 2.79 % to 3.72 % | at most 5 % | met |
-| precharge_vsw | all corners | 1.71 V to 1.89 V | at most 1.98 V | met |
-| startup_settle | all corners | 75.6 us to 133.7 us | at most 200 us | met |
-| startup_vsw | all corners | 1.74 V to 1.92 V | at most 1.98 V | met |
-| startup_settle_load | tt, 2.5 V, 2 mA | 115.7 us | at most 200 us | met |
-| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0010 V / 1.0030 V | 0.97 V to 1.03 V | met |
-| function | all corners | 1.0001 V to 1.0103 V | 0.97 V to 1.03 V | met |
-| efficiency | all corners | 85.6 % (ff_cold 2.5 V) to 91.6 % | at least 78 % | met |
-| vout_steady | all corners | 0.89 % to 2.82 % | at most 3 % | met |
-| vfly_steady | all corners | 1.25 % to 2.68 % | at most 5 % | met |
-| vsw_steady | all corners | 1.72 V to 1.90 V | at most 1.98 V | met |
-| vout_mismatch | tt, 3.3 V, 5 samples | 1.29 % to 2.14 % | at most 3 % | met |
-| vfly_mismatch | tt, 3.3 V, 5 samples | 1.49 % to 2.79 % | at most 5 % | met |
-| vout_step | tt / worst ss_hot 3.3 V | 1.16 % to 1.90 % / 3.07 % | at most 3 % | missed at ss 3.3 V |
-| vfly_step | all corners | 1.37 % to 3.10 % | at most 5 % | met |
-| vsw_step | all corners | 1.72 V to 1.90 V | at most 1.98 V | met |
-| quiescent | tt, 3.0 V | 0.93 uW | at most 6 uW | met |
+| precharge_vsw | all corners | 1.94 V to 2.14 V (XMR13) | at most 1.98 V | missed |
+| startup_settle | all corners | 75.3 us to 131.6 us | at most 200 us | met |
+| startup_vsw | all corners | 2.08 V to 2.58 V (XMR24) | at most 1.98 V | missed |
+| function_tt | tt, 2.5 V / 3.3 V | VOUT mean 1.0014 V / 1.0026 V | 0.97 V to 1.03 V | met |
+| efficiency | all corners | 88.7 % (ff_cold 2.5 V) to 92.4 % | at least 78 % | met |
+| vout_steady | all corners | 0.37 % to 1.61 % | at most 3 % | met |
+| vfly_steady | all corners | 0.97 % to 2.61 % | at most 5 % | met |
+| vsw_steady | all corners | 2.00 V to 2.47 V (XMR24) | at most 1.98 V | missed |
+| vout_mismatch | tt, 3.3 V, 5 samples | 0.61 % to 1.25 % | at most 3 % | met |
+| vfly_mismatch | tt, 3.3 V, 5 samples | 1.42 % to 2.27 % | at most 5 % | met |
+| vout_step | all corners | 0.78 % to 2.49 % | at most 3 % | met |
+| vfly_step | all corners | 1.10 % to 3.38 % | at most 5 % | met |
+| vsw_step | all corners | 2.07 V to 2.51 V (XMR24) | at most 1.98 V | missed |
+| quiescent | tt, 3.0 V | 0.99 uW, logic left out | at most 6 uW | met |
 | sensor_sign | all corners | 0.47 mA to 0.55 mA | at most 5 mA | met |
 | sensor_sign_mismatch | tt, 30 samples | 0.08 mA to 4.27 mA | at most 5 mA | met |
-| commutation_undershoot | all corners, 2.5/2.9/3.3 V | 0.024 V to 0.064 V | at most 0.2 V | met (own row) |
-| commutation_undershoot_bot | all corners, 2.5/2.9/3.3 V | 0.022 V to 0.123 V | at most 0.2 V | met (own row) |
+| model_eff_20ua, model_agreement | all corners | no figure, the model's pulse deck fails | at least 65 %, within 3 points | pending |
+| logic_bench | RTL | 0 failures | 0 | met |
+| logic_reset | RTL | 0 unknown bits | 0 | met |
+| flow_route | sky130hd | 0 violations | 0 | met |
+| flow_slack_slow / flow_slack_fast | ss_100C_1v60 / ff_n40C_1v95 | 0.72 ns / 0.30 ns | at least 0 | met |
+| startup_settle_load | tt, 2.5 V, 2 mA | 114.6 us | at most 200 us | met (own row) |
+| regcomp_offset_mismatch | tt, 20 samples | -2.36 mV to +2.64 mV (3 sigma) | within 5 mV | met (own row) |
+| commutation_undershoot, _bot | all corners, 2.5/2.9/3.3 V | 0.064 V / 0.040 V worst | at most 0.2 V | met (own rows) |
+| commutation_vsw | all corners, 2.5/2.9/3.3 V | 1.88 V to 2.10 V (XMR04) | at most 1.98 V | missed (own row) |
+| zerokill rows | all corners, 2.5/3.3 V | -2.5 mA to -3.0 mA with 15 mA, -3.0 mA to -3.9 mA with none | within 5 mA | met (own rows) |
+| damper_overlap | all corners | 0.19 ns to 0.37 ns | at most 0.5 ns | met (own row) |
+| turnoff_lx_low, turnoff_lx_high | all corners | -0.032 V to 1.29 V | -0.09 V to 1.3 V | met (own rows) |
 | vbatgood_low | all corners, 2.5/3.3 V | 2.416 V to 2.440 V | at least 2.3 V | met (own row) |
 
-The efficiency stretch goal (85 %) is met at every corner as well. Both half
-states are used at tt: the steady run at 3.3 V has 9 S1 and 9 S2 pulses in
-its window (50 us to 150 us). The steady and loadstep benches count the
-on-times of every pulse from the gate waveforms: no pulse is without an
-on-time and none holds two in any run, and the coil current at the
-zero-current turn-off of M2 is -3.6 mA at worst (ss_cold, 2.5 V; -4.5 mA in
-mismatch sample 3). The rows still missed, with their worst figure and
-reason, are listed in signoff/pending.
+The stress rows now count every 1.8 V transistor of the power stage and
+every other one with a terminal on LX, TOP or BOT (107 devices, design note
+35), and measure.py names the worst device. They are missed on the series
+stack nodes of the drivers' request gates, the damper's pfet stack, the M0
+off sense and the sensor's input switch (note 40); each row stands in
+signoff/pending with its device. Every pulse of every steady, load-step and
+start-up run holds exactly one on-time, every M2 turn-off of those runs
+leaves the coil between -3.1 mA and +1.0 mA, and no zero state ended on the
+sequencer's bound of clock edges, each held by its own row.
+
+The model (model/, design of the command bench in model/README.md) ran
+before the drivers and damper of design note 39 were built in and gave
+77.9 % to 87.8 % at 20 uA and agreed with the transistors within 0.12 to
+1.92 points at 1 mA at every corner (`signoff sim` model on the sources of
+commit 56a31e2, schematic). On the drivers built in, its pulse deck finds no
+zero crossing of the coil current after the S1 pulse at 3.3 V, so both rows
+stand in signoff/pending. The OpenROAD flow's power report gives 17.1 uW
+for the routed sequencer at the fast corner and full activity, which
+d_cosim does not simulate.
 
 The sensor, fccomp, the drivers and the level shifter are drawn (layout/,
 built by `make gds`) and signed off in their own configurations,
 signoff/alt3lvl_CELL.toml, whose rows run on the extracted cells. DRC (KLayout
 and Magic) and LVS (netgen) pass for all four. The table below gives the
-figures of `signoff run` of each configuration on the sources of this commit
-(extracted layout, the four locked corners).
+figures of `signoff run` of each configuration in the same CI run (extracted
+layout, the four locked corners). The whole-converter benches still
+simulate the schematics of all cells (open item extracted_core).
 
 | Cell | Row | Figure | Limit |
 |---|---|---|---|
 | alt3lvl_sensor | sensor_sign_extracted | 0.63 mA to 0.85 mA | at most 5 mA |
 | alt3lvl_fccomp | fccomp_threshold | -0.08 % to +0.04 % | within 0.5 % |
-| alt3lvl_drivers | commutation_undershoot_extracted | 0.024 V to 0.124 V | at most 0.2 V |
-| alt3lvl_drivers | commutation_undershoot_bot_extracted | 0.022 V to 0.350 V | at most 0.2 V, missed at ss 3.3 V |
-| alt3lvl_lvlshift | lvlshift_delay | 3.28 ns to 7.44 ns | at most 3 ns, missed |
-
-The two missed rows stay in signoff/pending. A level shifter with a
-capacitive kick (0.67 ns to 1.40 ns) and a wider BOT-low sense pfet
-(0.148 V) meet them (design notes 30 and 32), but neither is built in yet,
-because the converter runs that carried them also carried a regcomp that
-failed (note 34). The whole-converter benches still simulate the schematics
-of all cells (open item extracted_core).
+| alt3lvl_drivers | commutation_undershoot_extracted | 0.024 V to 0.132 V | at most 0.2 V |
+| alt3lvl_drivers | commutation_undershoot_bot_extracted | 0.023 V to 0.173 V | at most 0.2 V |
+| alt3lvl_lvlshift | lvlshift_delay | 0.67 ns to 1.40 ns | at most 3 ns |
 
 ![sensor layout](doc/alt3lvl_sensor.png) ![fccomp layout](doc/alt3lvl_fccomp.png)
 ![drivers layout](doc/alt3lvl_drivers.png) ![level shifter layout](doc/alt3lvl_lvlshift.png)
@@ -111,43 +125,35 @@ coil preloaded to 50 mA and 5 mA at the end of each half state, and the
 vbatgood bench ramps the battery from 0 V into fccomp alone.
 
 CPU time of the long runs, as the ngspice analysis time that each run
-prints, in the CI run on commit fbe6ad0 with eight runs sharing eight cores
-and a few short layout and block jobs alongside:
+prints, in the CI run on commit 22c015a with the runs sharing eight cores:
 
 | Bench | Window | Runs | Analysis time | Sum | Budget per run |
 |---|---|---|---|---|---|
-| steady | 150 us | 13 | 160 s to 374 s | 2867 s | 6 min |
-| loadstep | 200 us | 8 | 212 s to 437 s | 2307 s | 6 min |
-| quiescent | 200 us | 1 | 193 s | 193 s | 6 min |
-| precharge | 800 us, power stage only | 8 | 1 s | 7 s | 6 min |
-| startup | 250 us | 8 | 410 s to 771 s | 4383 s | 10 min |
-| startup_load | 250 us | 1 | 739 s | 739 s | 10 min |
-| vbatgood | 470 us to 660 us, fccomp only | 8 | 126 s to 194 s | 1284 s | 6 min |
+| steady | 150 us | 13 | 256 s to 596 s | 4642 s | 6 min |
+| loadstep | 200 us | 8 | 313 s to 603 s | 3399 s | 6 min |
+| quiescent | 200 us | 1 | 246 s | 246 s | 6 min |
+| precharge | 800 us, power stage only | 8 | 1 s to 3 s | 14 s | 6 min |
+| startup | 250 us | 8 | 607 s to 1174 s | 6634 s | 10 min |
+| startup_load | 250 us | 1 | 1115 s | 1115 s | 10 min |
 
-The whole CI run took 1891 s on eight cores, within the 40 minutes aimed
-at, and the runs above add up to 11 780 s of analysis time. On a machine of
-two cores these runs would take about 98 minutes, inside CI's 120-minute
-limit. In the CI run on commit 7d59629, with nothing alongside, the same
-runs took 2 % to 10 % less. In the CI run on commit a3aba1f they took
-20 % to 30 % more (start-up at ff_cold 968 s, 14 972 s in all), the
-fccomp-only vbatgood runs as much as the others, and CI took 2547 s, over
-the 40 minutes aimed at.
-Five runs exceed their budget: steady (374 s) and loadstep (437 s) at
-ff_cold and 2.5 V, and the start-up runs at ff_cold (771 s at 2.5 V, 700 s
-at 3.3 V) and the loaded start-up (739 s). The co-simulated decks use KLU,
-and the integration tolerances cannot be loosened without changing the
-circuit's answers (note 20). The pulses hold 93 % of the time points of the
-start-up run at ff_cold, spread over every block (note 26), so the open item
-cpu_budget in signoff/pending records the five runs.
+The whole CI run took 3158 s on eight cores, over the 30 minutes aimed at,
+and the runs above add up to 16 050 s. On a machine of two cores they would
+take about 134 minutes, over CI's 120-minute limit, so a two-core CI would
+have to leave runs out. The runs now save the terminals of 107 devices for
+the stress figures and carry the kill cell and the double-tail regcomp, and
+took about 1.5 times the analysis time of the CI run on fbe6ad0. Eighteen
+runs exceed their budget (open item cpu_budget).
 
 ## 3 Use
 
 The tools below must be installed: ngspice 45 with XSPICE and d_cosim, Icarus
 Verilog 13, Python 3 with numpy, pytest and KLayout's Python module
-(klayout, for `make gds`), Magic and netgen (used by signoff for LVS), the
+(klayout, for `make gds`), Magic and netgen (used by signoff for LVS),
+OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME (for `make flow`), the
 sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending.
+failing item stands in signoff/pending. The model needs numpy alone; its
+exponential pulse equations have closed forms, so scipy is not used.
 
 The main job runs the steady bench at the typical corner and prints the
 efficiency (eff_pct), the mean output (vout_mean_v), the mean flying-capacitor
@@ -158,12 +164,19 @@ voltage (vfly_mean_v) and its largest error from VBAT/2 (vfly_err_pct), at
 python3 -m pip install numpy pytest && make steady
 ```
 
-The tests of the measurement code and the event-order testbench of the
-sequencer (Icarus, also `make logic`):
+The tests of the measurement code and the model, the event-order testbench
+of the sequencer (Icarus, also `make logic`), its testbench against a
+reference model (`make logic-bench`) and its reset test (`make logic-reset`):
 
 ```
 python3 -m pip install numpy pytest && make test
 ```
+
+`make flow` runs the stock OpenROAD flow on the sequencer (sky130hd, 1 MHz,
+slow and fast corners with a 5 % derate, in build/flow) and `make model`
+runs the model's command bench at the four corners. `make saves` writes the
+save lists of the stress figures (benches/stress_*.inc), which the tests
+compare with the netlists.
 
 Two longer runs stay outside CI. `make crossings` runs the block benches
 at the crossings of the specification's ranges (benches/crossings.toml,
@@ -192,7 +205,9 @@ layouts (`make gds`), runs the tests and
 | spice/ | one subcircuit per leaf cell, and the parents alt3lvl_power.spice and alt3lvl.spice |
 | layout/ | klayout.db scripts of the drawn cells and their shared device generators |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks and the waveform measurement (measure.py) |
+| benches/ | ngspice decks, the waveform measurement (measure.py) and the device list of the stress figures (devices.py) |
+| model/ | the Python model of the converter and the decks of its command bench |
+| flow/ | the OpenROAD flow script, its configuration and SDC |
 | signoff/ | the sign-off configurations (the converter and each drawn cell), the locked limits and the list of open items |
 | tests/ | pytest tests, the sequencer testbench in tests/rtl, and test inputs in tests/cases |
 | doc/ | design review, design notes and layout pictures |
