@@ -12,11 +12,12 @@ VVP     ?= vvp
 PYTHON  ?= python3
 GDS     := $(BUILD)/gds
 
-.PHONY: all cosim gds saves test steady model logic crossings powerup clean
+.PHONY: all cosim gds layout-png saves test steady model logic crossings powerup clean
 
 all: cosim gds
 
-cosim: $(COSIM)/alt3lvl_seq.vvp $(COSIM)/alt3lvl_seq_settled.vvp $(COSIM)/alt3lvl_seq_precharged.vvp
+cosim: $(COSIM)/alt3lvl_seq.vvp $(COSIM)/alt3lvl_seq_settled.vvp $(COSIM)/alt3lvl_seq_precharged.vvp \
+       $(COSIM)/alt3lvl_seq_refresh.vvp
 
 $(COSIM)/alt3lvl_seq.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
@@ -29,6 +30,10 @@ $(COSIM)/alt3lvl_seq_settled.vvp: $(RTL) | $(COSIM)
 $(COSIM)/alt3lvl_seq_precharged.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -DPRECHARGED -o $@ $(RTL)
 
+# The idle balance bench loads a settled build with a short refresh count.
+$(COSIM)/alt3lvl_seq_refresh.vvp: $(RTL) | $(COSIM)
+	$(IVERILOG) -g2012 -DSETTLED -DREFRESH_SHORT -o $@ $(RTL)
+
 $(COSIM):
 	mkdir -p $@
 
@@ -39,6 +44,14 @@ gds: $(GDS)/alt3lvl_lvlshift.gds $(GDS)/alt3lvl_fccomp.gds $(GDS)/alt3lvl_sensor
 
 $(GDS)/%.gds: layout/%.py layout/sky130_devices.py
 	$(PYTHON) $< $@
+
+# Layout views for the datasheet, generated and committed
+LAYOUT_PNG := doc/alt3lvl_lvlshift.png doc/alt3lvl_fccomp.png doc/alt3lvl_sensor.png doc/alt3lvl_drivers.png
+
+layout-png: $(LAYOUT_PNG)
+
+doc/%.png: $(GDS)/%.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@
 
 # ----------------------------------------------------------------------------
 # Save lists of the stress figures, generated and committed

@@ -39,8 +39,7 @@ Vitop    top      top_dut  0
 Vclk     clk_src  0        pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk     clk_src  clk      1k
 Xstrobe  clk      0 0 vdd vdd strobe   sky130_fd_sc_hd__buf_2
-Xls      vdd 0 strobe vbat 0 samph samphb alt3lvl_lvlshift
-
+Xls      vdd 0 strobe vbat 0 samph samphb 0 alt3lvl_lvlshift
 * ----------------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------------

@@ -44,11 +44,10 @@ Vidd1    vdd      vdd1     0
 Vidd2    vdd      vdd2     0
 Vihi1    vhi1     vhi1_dut 0
 Vihi2    vhi2     vhi2_dut 0
-Xdut1    vdd1 0 in1 vhi1_dut 0    out1 outb1 alt3lvl_lvlshift
-Xdut2    vdd2 0 in2 vhi2_dut 0    out2 outb2 alt3lvl_lvlshift
-Xdut3    vdd  0 in3 vhi3     vlo3 out3 outb3 alt3lvl_lvlshift
-Xdut4    vdd  0 in4 vhi4     vlo4 out4 outb4 alt3lvl_lvlshift
-
+Xdut1    vdd1 0 in1 vhi1_dut 0    out1 outb1 0 alt3lvl_lvlshift
+Xdut2    vdd2 0 in2 vhi2_dut 0    out2 outb2 0 alt3lvl_lvlshift
+Xdut3    vdd  0 in3 vhi3     vlo3 out3 outb3 0 alt3lvl_lvlshift
+Xdut4    vdd  0 in4 vhi4     vlo4 out4 outb4 0 alt3lvl_lvlshift
 * first driver stage on each output
 .subckt first_stage a y hi lo
 Xp y a hi hi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -527,6 +527,73 @@ def quiescent(waves, options):
             "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)))}
 
 
+REFRESH_PERIOD_MS = 4.096     # longest refresh period of the product build, 4096 cycles of 1 MHz
+REFRESH_HALVINGS  = 6         # down to 64 cycles
+QUIET_LEVEL_PCT   = 0.3       # VFLY errors inside this band may read either way
+
+
+def idle(waves, options):
+    """Refresh legs at no load, their direction and step, and the drift of VFLY between them.
+
+    A leg is a refresh command that rises while the other leg's command is
+    low, so the PRECHARGE at reset, which raises both, is no leg. A leg is
+    wrong when it moves VFLY further from VBAT/2 from outside QUIET_LEVEL_PCT.
+    The drift is the steepest slope of the VFLY error in a window from 1 us
+    after a leg to 1 us before the next, with no pulse inside. The product
+    halves its refresh period while the drift outruns one leg, so hold_pct is
+    the largest step plus the drift over the longest period in which the
+    drift stays within that step (the shortest one if none does).
+    """
+    time = vector(waves, "time")
+    half_vdd = vector(waves, "v(vdd)") / 2
+    up = vector(waves, "v(xdut.preu)") - half_vdd
+    down = vector(waves, "v(xdut.pred)") - half_vdd
+    error = (flying_voltage(waves) / (vector(waves, "v(vbat)") / 2) - 1.0) * 100.0
+    pulses = rising_crossings(time, vector(waves, "v(xdut.tonstart)") - half_vdd, 0.0)
+
+    legs = []
+    for command, other in ((up, down), (down, up)):
+        rises = rising_crossings(time, command, 0.0)
+        falls = falling_crossings(time, command, 0.0)
+        for rise in rises:
+            if value_at(time, other, rise + 10e-9) > 0.0:
+                continue
+            after = falls[falls > rise]
+            if len(after) == 0:
+                continue
+            legs.append((float(rise), float(after[0])))
+    legs.sort()
+    if not legs:
+        raise WaveformError("the run holds no refresh leg")
+
+    steps, wrong = [], 0
+    for rise, fall in legs:
+        before = value_at(time, error, rise - 50e-9)
+        moved = value_at(time, error, fall + 500e-9) - before
+        steps.append(abs(moved))
+        if abs(before) > QUIET_LEVEL_PCT and np.sign(moved) == np.sign(before):
+            wrong += 1
+
+    slopes = []
+    for (_, fall), (rise, _) in zip(legs[:-1], legs[1:]):
+        start, stop = fall + 1e-6, rise - 1e-6
+        if stop <= start or np.any((pulses > start) & (pulses < stop)):
+            continue
+        slopes.append(abs(value_at(time, error, stop) - value_at(time, error, start)) / ((stop - start) * 1e3))
+    if not slopes:
+        raise WaveformError("no quiet window between two refresh legs")
+
+    drift, step = max(slopes), max(steps)
+    period = REFRESH_PERIOD_MS
+    for _ in range(REFRESH_HALVINGS):
+        if drift * period <= step:
+            break
+        period /= 2
+    return {"legs": float(len(legs)), "wrong_legs": float(wrong), "step_pct": step,
+            "drift_pct_ms": drift, "hold_pct": step + drift * period,
+            "vfly_err_pct": abs(error[-1])}
+
+
 def commutation(waves, options):
     """Largest terminal pair of any stressed device over every case of the commutation bench.
 
@@ -543,7 +610,8 @@ def commutation(waves, options):
     return {"vsw_max_v": worst}
 
 
-BENCHES = {"steady": steady, "commutation": commutation, "loadstep": loadstep, "startup": startup, "precharge": precharge, "quiescent": quiescent}
+BENCHES = {"steady": steady, "commutation": commutation, "loadstep": loadstep, "startup": startup, "precharge": precharge,
+           "quiescent": quiescent, "idle": idle}
 
 
 def main(argv=None):
@@ -570,7 +638,8 @@ def main(argv=None):
               "startup": ["vout", "band", "stage", "deck"],
               "precharge": ["ramp", "after", "stage", "deck"],
               "quiescent": ["cout", "cfly", "coil", "period", "start"],
-              "commutation": ["cases", "start", "stage", "deck"]}[options.bench]
+              "commutation": ["cases", "start", "stage", "deck"],
+              "idle": []}[options.bench]
     missing = [name for name in needed if getattr(options, name) is None]
     if missing:
         parser.error(f"{options.bench} needs {', '.join('--' + name for name in missing)}")

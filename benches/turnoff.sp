@@ -27,7 +27,7 @@ Ibias   vdd      ibias 100n
 * ----------------------------------------------------------------------------
 Vhigh   high     0    {vdd}
 Vlow    low      0    0
-Xpwr    vbat 0 vdd top bot lx vout low low high high low low zero alt3lvl_power
+Xpwr    vbat 0 vdd top bot lx vout low low high high low low low zero lost alt3lvl_power
 
 * ----------------------------------------------------------------------------
 * Coil and flying capacitor

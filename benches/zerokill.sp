@@ -66,7 +66,7 @@ Xbuf_pre  low_in 0 0 vdd vdd prec  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Power stage, coil and flying capacitor
 * ----------------------------------------------------------------------------
-Xpwr vbat 0 vdd top bot lx vout g0c g1c g2c g3c dampc prec zero alt3lvl_power
+Xpwr vbat 0 vdd top bot lx vout g0c g1c g2c g3c dampc prec prec zero lost alt3lvl_power
 
 L1       lx      lx_r     4.7u
 Rcoil    lx_r    vout     1.48

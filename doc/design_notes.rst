@@ -732,3 +732,54 @@ sensor's input switch (XMSA, 2.23 V at tt, 2.5 V) and ZERO's overshoot from
 the kill cell need their own repairs. The rows vsw_steady, vsw_step,
 startup_vsw, precharge_vsw and commutation_vsw stay pending with their
 worst device each.
+
+44 The battery could come before VDD
+====================================
+
+With VDD at 0 V nothing drove M3 or the precharge legs, and the latches of
+the level shifters, whose input pairs were both off, settled either way,
+so M0 could be on while VBAT ramped. alt3lvl_precharge now senses VDD from
+the battery: a weak thick-oxide pull-up, whose source sits one threshold
+under VBAT so that it passes well under a nanoampere with VDD up, against an
+nfet gated by VDD, and two inverters give LOST at full swing. While LOST is
+high, a pfet and an nfet beside the commanded legs hold the divider on and
+a 40 um g5v0d10v5 nfet holds BOT at ground, and every level shifter's latch
+is pulled to its off state through a new DFLT input (XMD2, with an unused
+twin XMD1 on the other latch node so that both nodes keep the same load).
+LOST rises once VBAT passes about 1.5 V.
+
+A 4 um BOT pull-down let BOT sit at 0.43 V under the flying capacitor's
+ramp current, and when VDD came up M3 pulled BOT to ground and took TOP
+0.4 V down with it. The precharge_first bench ramps the battery with VDD at
+0 V and raises VDD from 360 us to 380 us. With the 40 um pull-down it gave
+1.77 V to 1.96 V of largest terminal pair and 2.8 % to 3.8 % of VFLY error
+at 520 us (`signoff sim` precharge_first at tt, ss_cold and ff_cold, 2.5 V
+and 3.3 V, schematic). The largest pair is XMR13 of the drivers, as in the
+precharge bench with VDD first, not a device of the power-up path. The
+drawn level shifter stays DRC and LVS clean with its 1.41 ns delay
+(signoff/alt3lvl_lvlshift.toml, extracted).
+
+45 Nothing held VFLY at no load
+===============================
+
+fccomp runs only at a decision with VOUT low, so at no load VFLY followed
+the leakage at TOP. The sequencer now counts clock cycles without an fccomp
+strobe and, after 4096 of them, strobes fccomp once and turns on the
+precharge leg toward VBAT/2 for one clock period. The two legs have their
+own commands (PREU and PRED) and level shifters. The idle bench runs the
+no-load converter for 120 us with a build that refreshes every 16 cycles,
+and prints the legs, the legs that moved VFLY the wrong way, the step of
+one leg and the steepest drift of VFLY between legs.
+
+At ff_cold and 3.3 V one leg moves VFLY by 1.83 % and leakage by 0.49 %/ms,
+so a 4.1 ms period holds it within 3.8 %. At the fast hot crossing (ff, 70 C,
+VDD 1.71 V, 2.5 V) the drift is 15.9 %/ms, mostly M0's off current into TOP,
+and a fixed 4.1 ms period would let VFLY run 65 % off. The period therefore
+halves, down to 64 cycles, after two legs the same way, and doubles after
+two legs that alternate. The hold figure is the step plus the drift over the
+longest period that the drift does not outrun: 2.83 % at ff_cold and 2.70 %
+at the crossing (`signoff sim` idle at ff_cold, 3.3 V, and of
+benches/crossings.toml at ff_hot_lowvdd, schematic). By hand, one leg
+dissipates about 4 nJ in the divider (2.6 mA for 1 us across 1.65 V), about
+1 uW at the 4.1 ms period. The quiescent run lasts 200 us and holds no
+refresh, so its figure leaves this out.

@@ -149,18 +149,25 @@ covers it now.
      - Battery before VDD. With no VDD nothing drives M3 or the precharge,
        VFLY stays at 0 and the diode of M2 holds BOT near 0.6 V, so M0
        blocks about 2.7 V.
-     - Not built. M0 off, the precharge legs on and a g5v0d10v5 pull-down
-       on BOT, all supplied from VBAT while VDD is absent, are needed.
-     - Open item battery_first in signoff/pending, with a battery-first
-       start-up run to be added with the fix.
+     - alt3lvl_precharge senses VDD from VBAT (LOST) and, while VDD is
+       absent, holds both precharge legs and a g5v0d10v5 pull-down on BOT
+       on. LOST also sets every level shifter's latch to its off state
+       (DFLT), so M0, M1, M2 and the fccomp sampling switch stay off.
+     - Own rows precharge_first_vsw and precharge_first_vfly: the
+       precharge_first bench ramps the battery with VDD at 0 V and raises
+       VDD after the ramp, every corner, 2.5 V and 3.3 V.
    * - C3
      - No load at 3.3 V. VFLY is corrected only by pulses, which come every
        few hundred milliseconds, while leakage at TOP can move VFLY by 5 %
        in about 90 ms.
-     - Not built. A slow balance refresh in IDLE (an fccomp strobe every
-       few milliseconds and one precharge leg for one clock period) is
-       needed, with separate controls for the two legs.
-     - Open item idle_balance in signoff/pending.
+     - A refresh in IDLE after 4096 cycles without an fccomp strobe: one
+       strobe, then the precharge leg toward VBAT/2 for one clock period,
+       each leg on its own command. The period halves, down to 64 cycles,
+       after two legs the same way, because leakage at ff and 70 C moves
+       VFLY by about 16 %/ms.
+     - Own rows idle_wrong_legs and idle_hold (idle bench, ff_cold, 3.3 V)
+       and the refresh cases of logic_bench. The idle bench at the fast hot
+       crossing is recorded in doc/corner_crossings.rst.
    * - C4
      - A pulse needs one edge to decide and the next to start, so pulses
        come at most once per clock period (1 MHz). At 2.5 V with the on-time

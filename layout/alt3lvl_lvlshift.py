@@ -49,6 +49,11 @@ CAP        = 3.60
 Y_CAP      = Y_KICK - 1.20
 Y_STRAP    = 4.60          # top plate onto the outer riser
 
+DEFAULT_W  = 0.42          # DFLT pull-down and its twin
+DEFAULT_L  = 0.50
+X_DEFAULT  = 4.05
+Y_DEFAULT  = 3.90
+
 TAP        = 0.41
 TAP_GAP    = 0.40          # thick-oxide diffusion to tap
 VSS_TAP    = Y_PULLDOWN + PULLDOWN_W + TAP_GAP
@@ -164,6 +169,42 @@ def draw_kick(half):
 
 
 # ----------------------------------------------------------------------------
+# Default pull-down
+# ----------------------------------------------------------------------------
+
+def draw_default(top, pins):
+    """XMD2 from x2 to VSS on DFLT, and its twin XMD1 on x1 with its gate at VSS.
+
+    Both sit outside the pull-down pair, each on its own side, and reach the
+    outer riser of their latch node on metal2 at the pull-down drain's height.
+    """
+    length = DEFAULT_L + 2 * sd.SD_LENGTH
+    for side in (1, -1):
+        x0 = X_DEFAULT if side > 0 else -X_DEFAULT - length
+        device = sd.mos(top, "nfet_g5v0d10v5", DEFAULT_W, DEFAULT_L, nf=1, x=x0, y=Y_DEFAULT, gate="bottom")
+        drain = device.terminal(0 if side > 0 else 1)
+        source = device.terminal(1 if side > 0 else 0)
+
+        # drain to the latch node riser
+        y_bar = drain.center().y
+        sd.via_stack(top, drain.center().x, y_bar, "met1", "met2")
+        bar(top, "met2", min(side * X_OUTER, drain.center().x), max(side * X_OUTER, drain.center().x), y_bar, 2 * M2_HALF)
+
+        # source up to the VSS tap
+        rail = pins["VSS"]
+        sd.rect(top, "met1", source.left, source.bottom, source.right, rail.top)
+        inner = side * (rail.right - 0.30)
+        sd.rect(top, "met1", min(inner, source.left), rail.bottom, max(inner, source.right), rail.top)
+
+        pad = device.gate_pads["bottom"]
+        if side > 0:
+            pins["DFLT"] = pad
+        else:
+            sd.rect(top, "met1", source.left, pad.bottom, pad.right, pad.top)
+            sd.rect(top, "met1", source.left, pad.bottom, source.right, source.top)
+
+
+# ----------------------------------------------------------------------------
 # Whole cell
 # ----------------------------------------------------------------------------
 
@@ -186,6 +227,8 @@ def draw_cell(layout):
     pins["VSS"] = sd.tap(top, "ptap", -3.6, VSS_TAP, 3.6, VSS_TAP + TAP, hv=True)
     pins["VHI"] = sd.tap(top, "ntap", -3.9, VHI_TAP, 3.9, VHI_TAP + TAP, hv=True)
     pins["VLO"] = sd.tap(top, "ptap", -3.8, VLO_TAP, 3.8, VLO_TAP + TAP, hv=True)
+
+    draw_default(top, pins)
 
     # Cross-coupling on metal3. x1 reaches the top gate contact of MP2 and
     # x2 the bottom one of MP1, so both wires have the same length.

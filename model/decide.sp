@@ -62,7 +62,7 @@ Xbfcs    fcs_in   0 0 vdd vdd fcstrobe sky130_fd_sc_hd__buf_2
 * Devices under test and their loads
 * ----------------------------------------------------------------------------
 Xreg     vdd_reg 0 vout vref strobe reglow alt3lvl_regcomp
-Xls      vdd_ls 0 fcstrobe vbat_ls 0 samph samphb alt3lvl_lvlshift
+Xls      vdd_ls 0 fcstrobe vbat_ls 0 samph samphb 0 alt3lvl_lvlshift
 Xfc      vbat_fc 0 vdd_fc top_fc vref fcstrobe samph samphb fchigh vbgood alt3lvl_fccomp
 Xlreg    reglow   0 0 vdd vdd reglow_b sky130_fd_sc_hd__buf_2
 Xlfc     fchigh   0 0 vdd vdd fchigh_b sky130_fd_sc_hd__buf_2

@@ -61,7 +61,7 @@ Xbuf_pre  low_in  0 0 vdd vdd prec  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Power stage, sensor and zero-state kill
 * ----------------------------------------------------------------------------
-Xpwr  vbat 0 vdd_pwr top bot lx vout g0c g1c g2c g3c dampc prec zero alt3lvl_power
+Xpwr  vbat 0 vdd_pwr top bot lx vout g0c g1c g2c g3c dampc prec prec zero lost alt3lvl_power
 Xbias vdd_sns 0 ibias snsen 0 isns iton alt3lvl_bias
 Xsns  vdd_sns 0 lx snsen isns sign zsns alt3lvl_sensor
 Xzk   vdd_sns 0 lx snsen isns sign zsns zero alt3lvl_zerokill

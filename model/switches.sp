@@ -53,7 +53,7 @@ Xbuf_zero low_in  0 0 vdd vdd zero  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Power stage and test current
 * ----------------------------------------------------------------------------
-Xpwr vbat 0 vdd top bot lx vout g0c g1c g2c g3c dampc prec zero alt3lvl_power
+Xpwr vbat 0 vdd top bot lx vout g0c g1c g2c g3c dampc prec prec zero lost alt3lvl_power
 
 Vout     vout    0        1.0
 Cfly     top     bot      1u

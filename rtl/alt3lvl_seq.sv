@@ -7,7 +7,9 @@
 module alt3lvl_seq #(
     parameter int PRECHARGE_CYCLES = 500,
     parameter int SOFT_PULSES      = 64,
-    parameter int ZERO_EDGES       = 6
+    parameter int ZERO_EDGES       = 6,
+    parameter int REFRESH_CYCLES   = 4096,
+    parameter int REFRESH_STEPS    = 6
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -23,6 +25,8 @@ module alt3lvl_seq #(
     output logic g3,
     output logic damp,
     output logic pre_en,
+    output logic pre_up,
+    output logic pre_dn,
     output logic soft_start,
     output logic sns_en,
     output logic ton_start,
@@ -37,6 +41,13 @@ module alt3lvl_seq #(
     RUN       = 2'd2
   } mode_t;
 
+  typedef enum logic [1:0] {
+    REFRESH_NONE   = 2'd0,
+    REFRESH_STROBE = 2'd1,
+    REFRESH_LEG    = 2'd2,
+    REFRESH_HOLD   = 2'd3
+  } refresh_t;
+
   typedef struct packed {
     mode_t      mode;
     logic [9:0] count;
@@ -49,13 +60,18 @@ module alt3lvl_seq #(
     logic       ton_cut;
     logic [2:0] zero_edges;
     logic       timeout;
+    refresh_t   refresh;
+    logic       leg_up;
+    logic [2:0] refresh_shift;
   } state_t;
 
-  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0};
+  localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0,
+                                    REFRESH_NONE, 1'b0, 3'd0};
 
   state_t state, state_rise, state_fall;
   logic   ton_seen, pos_seen, zero_seen, sign_fell, reg_rose;
   logic   stage_done, reg_high;
+  logic   refresh_due;
 
   // ----------------------------------------------------------------------------
   // Pulse events
@@ -99,6 +115,31 @@ module alt3lvl_seq #(
   assign reg_high = reg_low || reg_rose;
 
   // ----------------------------------------------------------------------------
+  // Idle balance timer
+  // ----------------------------------------------------------------------------
+  // At no load fccomp is strobed only by a decision with VOUT low, so nothing
+  // would hold VFLY against leakage. A count of clock cycles without an fccomp
+  // strobe asks for a refresh. It counts on the rising edge only, to keep its
+  // flops out of the dual-edge register. The period is REFRESH_CYCLES halved
+  // refresh_shift times, so leakage that outruns one leg per period (about
+  // 16 %/ms at ff and 70 C) shortens it, and a quiet capacitor lengthens it.
+
+  logic [$clog2(REFRESH_CYCLES)-1:0] idle_cycles;
+  logic                              strobed_fall;
+
+  // A strobe that ends at a falling edge is caught there.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) strobed_fall <= 1'b0;
+    else strobed_fall <= fc_strobe;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) idle_cycles <= '0;
+    else if (state.mode == PRECHARGE || fc_strobe || strobed_fall || state.refresh != REFRESH_NONE) idle_cycles <= '0;
+    else if (!refresh_due) idle_cycles <= idle_cycles + 1'b1;
+
+  assign refresh_due = idle_cycles == (REFRESH_CYCLES >> state.refresh_shift) - 1;
+
+  // ----------------------------------------------------------------------------
   // Decisions at both clock edges
   // ----------------------------------------------------------------------------
 
@@ -109,6 +150,7 @@ module alt3lvl_seq #(
     if (now.mode == PRECHARGE) begin
       next.pulse      = 1'b0;
       next.decided    = 1'b0;
+      next.refresh    = REFRESH_NONE;
       next.pre_strobe = rising;
       // A single low reading holds the count, a second one within the count
       // clears it. Readings are tested for a good level, so an unknown one
@@ -133,7 +175,7 @@ module alt3lvl_seq #(
     // readings in a row return to PRECHARGE, so one wrong comparator decision
     // does not restart the converter.
     next.pre_strobe = 1'b0;
-    if (now.decided && reg_high) begin
+    if ((now.decided && reg_high) || now.refresh == REFRESH_STROBE) begin
       next.bad = 1'b1;
       if (vbat_good) next.bad = 1'b0;
       else if (now.bad) begin
@@ -141,8 +183,38 @@ module alt3lvl_seq #(
         next.count   = '0;
         next.pulse   = 1'b0;
         next.decided = 1'b0;
+        next.refresh = REFRESH_NONE;
         return next;
       end
+    end
+
+    // Idle refresh: one fccomp strobe, then the precharge leg that moves VFLY
+    // toward VBAT/2 for one clock period. It starts only where a decision would
+    // start, so no pulse or decision is running.
+    case (now.refresh)
+      // Two legs the same way in a row mean the drift outran one leg, so the
+      // period halves; alternating legs mean it did not, so it doubles.
+      REFRESH_STROBE: begin
+        next.refresh = REFRESH_LEG;
+        next.leg_up  = !fc_high;
+        if (next.leg_up == now.leg_up) begin
+          if (now.refresh_shift < REFRESH_STEPS) next.refresh_shift = now.refresh_shift + 3'd1;
+        end else if (now.refresh_shift > 3'd0) next.refresh_shift = now.refresh_shift - 3'd1;
+        return next;
+      end
+      REFRESH_LEG: begin
+        next.refresh = REFRESH_HOLD;
+        return next;
+      end
+      REFRESH_HOLD: begin
+        next.refresh = REFRESH_NONE;
+        return next;
+      end
+      default: ;
+    endcase
+    if (!now.pulse && !now.decided && refresh_due) begin
+      next.refresh = REFRESH_STROBE;
+      return next;
     end
 
     // The longest on-time is shorter than a half period, so an on-time still
@@ -215,12 +287,13 @@ module alt3lvl_seq #(
   // Commands
   // ----------------------------------------------------------------------------
 
-  logic running, on_time, zero_state, stage_idle;
+  logic running, on_time, zero_state, stage_idle, leg_on;
 
   assign running    = state.mode != PRECHARGE;
   assign on_time    = running && state.pulse && !ton_seen && !state.ton_cut;
   assign zero_state = running && state.pulse && (ton_seen || state.ton_cut) && !stage_done;
   assign stage_idle = !state.pulse || stage_done;
+  assign leg_on     = state.refresh == REFRESH_LEG || state.refresh == REFRESH_HOLD;
 
   assign g0           = on_time && state.half_s2;
   assign g1           = on_time && !state.half_s2;
@@ -228,11 +301,13 @@ module alt3lvl_seq #(
   assign g3           = !(on_time && state.half_s2);
   assign damp         = stage_idle;
   assign pre_en       = !running;
+  assign pre_up       = !running || (leg_on && state.leg_up);
+  assign pre_dn       = !running || (leg_on && !state.leg_up);
   assign soft_start   = state.mode == SOFT;
   assign sns_en       = running && state.pulse && (ton_seen || state.ton_cut);
   assign ton_start    = running && state.pulse;
   assign reg_strobe   = running && state.decided;
-  assign fc_strobe    = running ? state.decided && reg_high : state.pre_strobe;
+  assign fc_strobe    = running ? (state.decided && reg_high) || state.refresh == REFRESH_STROBE : state.pre_strobe;
   assign zero_timeout = state.timeout;
 
 endmodule

@@ -7,7 +7,7 @@
 // The first node in the d_cosim instance's list is the vector's top bit.
 module alt3lvl_seq_cosim (
     input  logic [7:0]  in_bits,
-    output logic [11:0] out_bits
+    output logic [12:0] out_bits
 );
 
 `ifdef SETTLED
@@ -25,9 +25,21 @@ module alt3lvl_seq_cosim (
   localparam int SOFT_PULSES      = 64;
 `endif
 
+`ifdef REFRESH_SHORT
+  // The idle balance bench asks for a refresh every 16 cycles at most, so
+  // that a run of 120 us holds several.
+  localparam int REFRESH_CYCLES = 16;
+  localparam int REFRESH_STEPS  = 2;
+`else
+  localparam int REFRESH_CYCLES = 4096;
+  localparam int REFRESH_STEPS  = 6;
+`endif
+
   alt3lvl_seq #(
       .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
-      .SOFT_PULSES     (SOFT_PULSES)
+      .SOFT_PULSES     (SOFT_PULSES),
+      .REFRESH_CYCLES  (REFRESH_CYCLES),
+      .REFRESH_STEPS   (REFRESH_STEPS)
   ) sequencer (
       .clk         (in_bits[7]),
       .rst_n       (in_bits[6]),
@@ -37,12 +49,14 @@ module alt3lvl_seq_cosim (
       .il_pos      (in_bits[2]),
       .ton_done    (in_bits[1]),
       .zero        (in_bits[0]),
-      .g0          (out_bits[11]),
-      .g1          (out_bits[10]),
-      .g2          (out_bits[9]),
-      .g3          (out_bits[8]),
-      .damp        (out_bits[7]),
-      .pre_en      (out_bits[6]),
+      .g0          (out_bits[12]),
+      .g1          (out_bits[11]),
+      .g2          (out_bits[10]),
+      .g3          (out_bits[9]),
+      .damp        (out_bits[8]),
+      .pre_en      (),
+      .pre_up      (out_bits[7]),
+      .pre_dn      (out_bits[6]),
       .soft_start  (out_bits[5]),
       .sns_en      (out_bits[4]),
       .ton_start   (out_bits[3]),

@@ -31,12 +31,12 @@ Aadc [clk_b rst_b reglow_b fchigh_b vbgood_b sign_b tondone_b zero_b]
 * Sequencer
 * ----------------------------------------------------------------------------
 Aseq [d_clk d_rst d_reglow d_fchigh d_vbgood d_sign d_tondone d_zero]
-+ [d_g0 d_g1 d_g2 d_g3 d_damp d_pre d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe d_ztimeout] alt3lvl_seq
++ [d_g0 d_g1 d_g2 d_g3 d_damp d_preu d_pred d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe d_ztimeout] alt3lvl_seq
 
 * ztimeout is high for a half period after each zero state that the sequencer
 * ended at its edge bound, and is read by the benches only.
-Adac [d_g0 d_g1 d_g2 d_g3 d_damp d_pre d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe d_ztimeout]
-+ [a_g0 a_g1 a_g2 a_g3 a_damp a_pre a_soft a_snsen a_tonstart a_regstrobe a_fcstrobe ztimeout] seq_out
+Adac [d_g0 d_g1 d_g2 d_g3 d_damp d_preu d_pred d_soft d_snsen d_tonstart d_regstrobe d_fcstrobe d_ztimeout]
++ [a_g0 a_g1 a_g2 a_g3 a_damp a_preu a_pred a_soft a_snsen a_tonstart a_regstrobe a_fcstrobe ztimeout] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.5n t_fall=0.5n)
 
 * ----------------------------------------------------------------------------
@@ -47,7 +47,8 @@ Xbuf_g1       a_g1        VSS VSS VDD VDD g1c       sky130_fd_sc_hd__buf_2
 Xbuf_g2       a_g2        VSS VSS VDD VDD g2c       sky130_fd_sc_hd__buf_2
 Xbuf_g3       a_g3        VSS VSS VDD VDD g3c       sky130_fd_sc_hd__buf_2
 Xbuf_damp     a_damp      VSS VSS VDD VDD dampc     sky130_fd_sc_hd__buf_2
-Xbuf_pre      a_pre       VSS VSS VDD VDD prec      sky130_fd_sc_hd__buf_2
+Xbuf_preu     a_preu      VSS VSS VDD VDD preu      sky130_fd_sc_hd__buf_2
+Xbuf_pred     a_pred      VSS VSS VDD VDD pred      sky130_fd_sc_hd__buf_2
 Xbuf_soft     a_soft      VSS VSS VDD VDD soft      sky130_fd_sc_hd__buf_2
 Xbuf_snsen    a_snsen     VSS VSS VDD VDD snsen     sky130_fd_sc_hd__buf_2
 Xbuf_tonstart a_tonstart  VSS VSS VDD VDD tonstart  sky130_fd_sc_hd__buf_2
@@ -57,7 +58,7 @@ Xbuf_fcstrb   a_fcstrobe  VSS VSS VDD VDD fcstrobe  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Power stage
 * ----------------------------------------------------------------------------
-Xpwr VBAT VSS VDD TOP BOT LX VOUT g0c g1c g2c g3c dampc prec zero alt3lvl_power
+Xpwr VBAT VSS VDD TOP BOT LX VOUT g0c g1c g2c g3c dampc preu pred zero lost alt3lvl_power
 
 * ----------------------------------------------------------------------------
 * Sensing and timing
@@ -65,7 +66,7 @@ Xpwr VBAT VSS VDD TOP BOT LX VOUT g0c g1c g2c g3c dampc prec zero alt3lvl_power
 Xbias VDD VSS IBIAS snsen tonstart isns iton alt3lvl_bias
 Xsns  VDD VSS LX snsen isns sign zsns alt3lvl_sensor
 Xzk   VDD VSS LX snsen isns sign zsns zero alt3lvl_zerokill
-Xlsfc VDD VSS fcstrobe VBAT VSS samph samphb alt3lvl_lvlshift
+Xlsfc VDD VSS fcstrobe VBAT VSS samph samphb lost alt3lvl_lvlshift
 Xfc   VBAT VSS VDD TOP VREF fcstrobe samph samphb fchigh vbgood alt3lvl_fccomp
 Xreg  VDD VSS VOUT VREF regstrobe reglow alt3lvl_regcomp
 Xton  VBAT VSS VDD VREF tonstart soft iton tondone alt3lvl_ontime

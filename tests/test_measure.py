@@ -659,3 +659,83 @@ def test_commutation_missing_case_fails(tmp_path, capsys):
     write_binary(tmp_path / "commutation_1.raw", commutation_case(0.1))
     assert measure.main(commutation_command(tmp_path / "commutation.raw", 2)) == 1
     assert "=" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Idle balance bench
+# ----------------------------------------------------------------------------
+
+IDLE_STEP  = 1.8      # % of VBAT/2 over a 1 us leg
+IDLE_DRIFT = 0.5      # %/ms
+
+
+def idle_waves(legs, drift=IDLE_DRIFT, start=-1.0, pulses=()):
+    """VFLY error as a drift plus a ramp of IDLE_STEP over each 1 us leg; legs are (instant, +1 up or -1 down)."""
+    time = np.linspace(0, 120e-6, 12001)
+    error = start + drift * time * 1e3
+    up, down, tonstart = (np.zeros_like(time) for _ in range(3))
+    for instant, sign in legs:
+        inside = (time >= instant) & (time < instant + 1e-6)
+        (up if sign > 0 else down)[inside] = 1.8
+        error += sign * IDLE_STEP * np.clip((time - instant) / 1e-6, 0.0, 1.0)
+    for instant in pulses:
+        tonstart[(time >= instant) & (time < instant + 0.3e-6)] = 1.8
+    vbat = np.full_like(time, 3.3)
+    return {"time": time, "v(vbat)": vbat, "v(vdd)": np.full_like(time, 1.8), "v(top)": 1.65 * (1 + error / 100),
+            "v(bot)": np.zeros_like(time), "v(xdut.preu)": up, "v(xdut.pred)": down, "v(xdut.tonstart)": tonstart}
+
+
+def idle_figures(tmp_path, capsys, waves):
+    path = write_binary(tmp_path / "idle.raw", waves)
+    assert measure.main(["idle", str(path)]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_idle_known_answer(tmp_path, capsys):
+    figures = idle_figures(tmp_path, capsys, idle_waves([(17e-6, 1), (34e-6, -1), (51e-6, 1)]))
+    step = IDLE_STEP + IDLE_DRIFT * 1.55e-3
+    assert figures["legs"] == 3
+    assert figures["wrong_legs"] == 0
+    assert figures["step_pct"] == pytest.approx(step, abs=1e-4)
+    assert figures["drift_pct_ms"] == pytest.approx(IDLE_DRIFT, rel=1e-3)
+
+    # 0.5 %/ms over 4.096 ms outruns one step, over 2.048 ms it does not
+    assert figures["hold_pct"] == pytest.approx(step + IDLE_DRIFT * 2.048, abs=1e-3)
+    assert figures["vfly_err_pct"] == pytest.approx(abs(-1.0 + IDLE_STEP + IDLE_DRIFT * 0.12), abs=1e-3)
+
+
+def test_idle_leg_away_from_half_is_wrong(tmp_path, capsys):
+    figures = idle_figures(tmp_path, capsys, idle_waves([(17e-6, 1), (34e-6, 1)]))
+    assert figures["wrong_legs"] == 1
+
+
+@pytest.mark.parametrize("drift", [0.5, -0.5])
+def test_idle_drift_keeps_no_sign(tmp_path, capsys, drift):
+    figures = idle_figures(tmp_path, capsys, idle_waves([(17e-6, 1), (34e-6, -1)], drift=drift))
+    assert figures["drift_pct_ms"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_idle_window_with_a_pulse_is_left_out(tmp_path, capsys):
+    waves = idle_waves([(17e-6, 1), (34e-6, -1), (51e-6, 1)], pulses=[25e-6])
+    waves["v(top)"] = np.where((waves["time"] > 24e-6) & (waves["time"] < 30e-6), waves["v(top)"] + 0.1, waves["v(top)"])
+    assert idle_figures(tmp_path, capsys, waves)["drift_pct_ms"] == pytest.approx(IDLE_DRIFT, rel=1e-3)
+
+
+def test_idle_precharge_is_no_leg(tmp_path, capsys):
+    waves = idle_waves([(17e-6, 1), (34e-6, -1)])
+    first = (waves["time"] > 2e-6) & (waves["time"] < 3.5e-6)
+    waves["v(xdut.preu)"][first] = 1.8
+    waves["v(xdut.pred)"][first] = 1.8
+    assert idle_figures(tmp_path, capsys, waves)["legs"] == 2
+
+
+def test_idle_needs_the_leg_commands(tmp_path):
+    waves = idle_waves([(17e-6, 1), (34e-6, -1)])
+    del waves["v(xdut.pred)"]
+    assert measure.main(["idle", str(write_binary(tmp_path / "idle.raw", waves))]) == 1
+
+
+def test_idle_without_a_quiet_window_fails(tmp_path):
+    waves = idle_waves([(17e-6, 1)])
+    assert measure.main(["idle", str(write_binary(tmp_path / "idle.raw", waves))]) == 1

@@ -30,6 +30,10 @@ module alt3lvl_seq_check_tb;
   localparam int FULL_PRECHARGE  = 500;
   localparam int FULL_SOFT       = 64;
   localparam int ZERO_EDGES      = 6;
+  localparam int SHORT_REFRESH   = 16;
+  localparam int SHORT_STEPS     = 2;
+  localparam int FULL_REFRESH    = 4096;
+  localparam int FULL_STEPS      = 6;
 
   // ----------------------------------------------------------------------------
   // Sequencers
@@ -37,16 +41,18 @@ module alt3lvl_seq_check_tb;
 
   logic clk, rst_n;
   logic reg_low, fc_high, vbat_good, il_pos, ton_done, zero;
-  logic g0, g1, g2, g3, damp, pre_en, soft_start, sns_en, ton_start, reg_strobe, fc_strobe;
+  logic g0, g1, g2, g3, damp, pre_en, pre_up, pre_dn, soft_start, sns_en, ton_start, reg_strobe, fc_strobe;
   logic zero_timeout;
 
-  wire [11:0] short_out, full_out;
+  wire [13:0] short_out, full_out;
   bit         full;
 
   alt3lvl_seq #(
       .PRECHARGE_CYCLES(SHORT_PRECHARGE),
       .SOFT_PULSES     (SHORT_SOFT),
-      .ZERO_EDGES      (ZERO_EDGES)
+      .ZERO_EDGES      (ZERO_EDGES),
+      .REFRESH_CYCLES  (SHORT_REFRESH),
+      .REFRESH_STEPS   (SHORT_STEPS)
   ) dut (
       .clk         (clk),
       .rst_n       (rst_n),
@@ -56,12 +62,14 @@ module alt3lvl_seq_check_tb;
       .il_pos      (il_pos),
       .ton_done    (ton_done),
       .zero        (zero),
-      .g0          (short_out[11]),
-      .g1          (short_out[10]),
-      .g2          (short_out[9]),
-      .g3          (short_out[8]),
-      .damp        (short_out[7]),
-      .pre_en      (short_out[6]),
+      .g0          (short_out[13]),
+      .g1          (short_out[12]),
+      .g2          (short_out[11]),
+      .g3          (short_out[10]),
+      .damp        (short_out[9]),
+      .pre_en      (short_out[8]),
+      .pre_up      (short_out[7]),
+      .pre_dn      (short_out[6]),
       .soft_start  (short_out[5]),
       .sns_en      (short_out[4]),
       .ton_start   (short_out[3]),
@@ -79,12 +87,14 @@ module alt3lvl_seq_check_tb;
       .il_pos      (il_pos),
       .ton_done    (ton_done),
       .zero        (zero),
-      .g0          (full_out[11]),
-      .g1          (full_out[10]),
-      .g2          (full_out[9]),
-      .g3          (full_out[8]),
-      .damp        (full_out[7]),
-      .pre_en      (full_out[6]),
+      .g0          (full_out[13]),
+      .g1          (full_out[12]),
+      .g2          (full_out[11]),
+      .g3          (full_out[10]),
+      .damp        (full_out[9]),
+      .pre_en      (full_out[8]),
+      .pre_up      (full_out[7]),
+      .pre_dn      (full_out[6]),
       .soft_start  (full_out[5]),
       .sns_en      (full_out[4]),
       .ton_start   (full_out[3]),
@@ -93,9 +103,10 @@ module alt3lvl_seq_check_tb;
       .zero_timeout(full_out[0])
   );
 
-  wire [11:0] commands = full ? full_out : short_out;
+  wire [13:0] commands = full ? full_out : short_out;
 
-  assign {g0, g1, g2, g3, damp, pre_en, soft_start, sns_en, ton_start, reg_strobe, fc_strobe, zero_timeout} = commands;
+  assign {g0, g1, g2, g3, damp, pre_en, pre_up, pre_dn, soft_start, sns_en, ton_start, reg_strobe, fc_strobe,
+          zero_timeout} = commands;
 
   // ----------------------------------------------------------------------------
   // Clock
@@ -145,19 +156,23 @@ module alt3lvl_seq_check_tb;
   // stage that waits for the edge.
 
   typedef enum int {PRECHARGE, SOFT, RUN} mode_t;
-  typedef enum int {IDLE, DECIDE, ON_TIME, ZERO_STATE, STAGE_DONE} phase_t;
+  typedef enum int {IDLE, DECIDE, ON_TIME, ZERO_STATE, STAGE_DONE, REFRESH_STROBE, REFRESH_LEG, REFRESH_HOLD} phase_t;
 
   mode_t  mode;
   phase_t phase;
-  int     precharge_target, soft_target;
+  int     precharge_target, soft_target, refresh_target, refresh_steps;
   int     good_readings, soft_pulses, zero_edges;
   bit     low_held, previous_low, divider_strobe;
   bit     positive, reg_seen, done_early, timed_out;
-  logic   sign, use_s2;
+  logic   sign, use_s2, leg_up;
+
+  // Idle balance: rising edges since fccomp last ran
+  int idle_count, refresh_shift;
+  bit fc_since_rise, refresh_due;
 
   // Model figures read by the cases
   int model_pulses, model_timeouts, model_brownouts, model_soft_entries, model_soft_pulses;
-  int model_cuts, model_late_returns;
+  int model_cuts, model_late_returns, model_refreshes, model_legs;
 
   task automatic model_reset();
     mode           = PRECHARGE;
@@ -174,6 +189,10 @@ module alt3lvl_seq_check_tb;
     timed_out      = 1'b0;
     sign           = 1'b1;
     use_s2         = 1'b0;
+    leg_up         = 1'b0;
+    idle_count     = 0;
+    refresh_shift  = 0;
+    fc_since_rise  = 1'b0;
   endtask
 
   function automatic bit in_pulse();
@@ -206,6 +225,7 @@ module alt3lvl_seq_check_tb;
     vout_low = reg_low === 1'b1 || reg_seen;
     reg_seen = 1'b0;
     phase    = IDLE;
+    if (vout_low) fc_since_rise = 1'b1;
 
     if (!vout_low) begin
       // VOUT above VREF ends soft start
@@ -259,10 +279,38 @@ module alt3lvl_seq_check_tb;
 
     case (phase)
       IDLE: begin
-        phase    = DECIDE;
-        reg_seen = 1'b0;
+        if (refresh_due) begin
+          phase           = REFRESH_STROBE;
+          model_refreshes = model_refreshes + 1;
+        end else begin
+          phase    = DECIDE;
+          reg_seen = 1'b0;
+        end
       end
       DECIDE: close_decision();
+
+      // Idle refresh: VBAT-good as at a decision, then the leg toward VBAT/2
+      REFRESH_STROBE: begin
+        bit low;
+        low = vbat_good !== 1'b1;
+        if (low && previous_low) begin
+          mode            = PRECHARGE;
+          phase           = IDLE;
+          good_readings   = 0;
+          low_held        = 1'b1;
+          model_brownouts = model_brownouts + 1;
+        end else begin
+          // the period halves after two legs the same way, doubles otherwise
+          if (!fc_high == leg_up) refresh_shift = refresh_shift < refresh_steps ? refresh_shift + 1 : refresh_shift;
+          else refresh_shift = refresh_shift > 0 ? refresh_shift - 1 : 0;
+          previous_low = low;
+          leg_up       = !fc_high;
+          phase        = REFRESH_LEG;
+          model_legs   = model_legs + 1;
+        end
+      end
+      REFRESH_LEG:  phase = REFRESH_HOLD;
+      REFRESH_HOLD: phase = IDLE;
 
       // An on-time that outlasts its half period is cut at the edge
       ON_TIME: begin
@@ -291,7 +339,24 @@ module alt3lvl_seq_check_tb;
     endcase
   endtask
 
-  always @(clk) if (rst_n === 1'b1) model_edge(clk === 1'b1);
+  function automatic bit refreshing();
+    return phase == REFRESH_STROBE || phase == REFRESH_LEG || phase == REFRESH_HOLD;
+  endfunction
+
+  // The refresh timer counts rising edges and is read before it moves
+  always @(clk)
+    if (rst_n === 1'b1) begin
+      bit rising, held;
+      rising      = clk === 1'b1;
+      refresh_due = idle_count == (refresh_target >> refresh_shift) - 1;
+      held        = mode == PRECHARGE || (mode != PRECHARGE && refreshing());
+      model_edge(rising);
+      if (rising) begin
+        if (held || fc_since_rise) idle_count = 0;
+        else if (!refresh_due) idle_count = idle_count + 1;
+        fc_since_rise = 1'b0;
+      end
+    end
 
   always @(negedge rst_n) model_reset();
 
@@ -313,11 +378,11 @@ module alt3lvl_seq_check_tb;
   always @(posedge reg_low) if (mode != PRECHARGE && phase == DECIDE) reg_seen = 1'b1;
 
   // Commands for the model's phase, in the order of the commands vector
-  function automatic logic [11:0] expected_commands();
-    logic on_time, zero_time, g0_e, g1_e, g2_e, g3_e, damp_e, sns_e, pulse_e, reg_e, fc_e;
+  function automatic logic [13:0] expected_commands();
+    logic on_time, zero_time, g0_e, g1_e, g2_e, g3_e, damp_e, sns_e, pulse_e, reg_e, fc_e, leg_e;
 
     if (rst_n !== 1'b1 || mode == PRECHARGE)
-      return {4'b0001, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, rst_n === 1'b1 && divider_strobe, 1'b0};
+      return {4'b0001, 1'b1, 3'b111, 1'b0, 1'b0, 1'b0, 1'b0, rst_n === 1'b1 && divider_strobe, 1'b0};
 
     on_time   = phase == ON_TIME;
     zero_time = phase == ZERO_STATE;
@@ -329,8 +394,10 @@ module alt3lvl_seq_check_tb;
     damp_e    = !(on_time || zero_time);
     sns_e     = zero_time || phase == STAGE_DONE;
     reg_e     = phase == DECIDE;
-    fc_e      = phase == DECIDE && (reg_low === 1'b1 || reg_seen);
-    return {g0_e, g1_e, g2_e, g3_e, damp_e, 1'b0, mode == SOFT, sns_e, pulse_e, reg_e, fc_e, timed_out};
+    fc_e      = (phase == DECIDE && (reg_low === 1'b1 || reg_seen)) || phase == REFRESH_STROBE;
+    leg_e     = phase == REFRESH_LEG || phase == REFRESH_HOLD;
+    return {g0_e, g1_e, g2_e, g3_e, damp_e, 1'b0, leg_e && leg_up, leg_e && !leg_up, mode == SOFT, sns_e, pulse_e,
+            reg_e, fc_e, timed_out};
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -347,11 +414,13 @@ module alt3lvl_seq_check_tb;
       3:       return "g3";
       4:       return "damp";
       5:       return "pre_en";
-      6:       return "soft_start";
-      7:       return "sns_en";
-      8:       return "ton_start";
-      9:       return "reg_strobe";
-      10:      return "fc_strobe";
+      6:       return "pre_up";
+      7:       return "pre_dn";
+      8:       return "soft_start";
+      9:       return "sns_en";
+      10:      return "ton_start";
+      11:      return "reg_strobe";
+      12:      return "fc_strobe";
       default: return "zero_timeout";
     endcase
   endfunction
@@ -360,16 +429,16 @@ module alt3lvl_seq_check_tb;
   int    mismatches, case_reports;
   string case_name;
 
-  function automatic string differences(logic [11:0] got, logic [11:0] want);
+  function automatic string differences(logic [13:0] got, logic [13:0] want);
     string text;
     text = "";
-    for (int i = 0; i < 12; i++)
-      if (got[11-i] !== want[11-i]) text = {text, $sformatf(" %s %b (model %b)", command_name(i), got[11-i], want[11-i])};
+    for (int i = 0; i < 14; i++)
+      if (got[13-i] !== want[13-i]) text = {text, $sformatf(" %s %b (model %b)", command_name(i), got[11-i], want[11-i])};
     return text;
   endfunction
 
   task automatic compare();
-    logic [11:0] want;
+    logic [13:0] want;
     #(SETTLE);
     if (!comparing) return;
     want = expected_commands();
@@ -696,6 +765,15 @@ module alt3lvl_seq_check_tb;
   always @(negedge pre_en) if (rst_n === 1'b1) soft_entries = soft_entries + 1;
   always @(posedge pre_en) if (rst_n === 1'b1) brownouts = brownouts + 1;
 
+  // Refresh legs, counted once the commands have settled. With follow_legs
+  // each leg carries VFLY across VBAT/2, so the legs alternate.
+  int legs_up, legs_down;
+  bit follow_legs;
+  always @(negedge pre_up) if (follow_legs && pre_en === 1'b0) vfly_high = 1'b1;
+  always @(negedge pre_dn) if (follow_legs && pre_en === 1'b0) vfly_high = 1'b0;
+  always @(posedge pre_up) fork begin #(SETTLE); if (pre_en === 1'b0 && pre_up === 1'b1) legs_up = legs_up + 1; end join_none
+  always @(posedge pre_dn) fork begin #(SETTLE); if (pre_en === 1'b0 && pre_dn === 1'b1) legs_down = legs_down + 1; end join_none
+
   // Sensor and ramp events as seen at the sequencer, each against its edge
   real zero_rise, sign_fall, ton_rise;
   always @(posedge zero) zero_rise = $realtime;
@@ -728,6 +806,9 @@ module alt3lvl_seq_check_tb;
     full         = full_counts;
     precharge_target = full_counts ? FULL_PRECHARGE : SHORT_PRECHARGE;
     soft_target      = full_counts ? FULL_SOFT : SHORT_SOFT;
+    refresh_target   = full_counts ? FULL_REFRESH : SHORT_REFRESH;
+    refresh_steps    = full_counts ? FULL_STEPS : SHORT_STEPS;
+    follow_legs      = 1'b0;
 
     random_plan     = 1'b0;
     vout_low        = 1'b1;
@@ -770,6 +851,10 @@ module alt3lvl_seq_check_tb;
     model_soft_pulses = 0;
     model_cuts = 0;
     model_late_returns = 0;
+    model_refreshes = 0;
+    model_legs   = 0;
+    legs_up      = 0;
+    legs_down    = 0;
     pulse_index  = 0;
     pulses       = 0;
     timeouts     = 0;
@@ -988,6 +1073,52 @@ module alt3lvl_seq_check_tb;
     end_case();
   endtask
 
+  // No load: fccomp is strobed by the refresh alone, and one leg follows
+  task automatic case_refresh(string name, bit vfly);
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    vfly_high = vfly;
+    run_for(3 * SHORT_REFRESH * 2 * HALF);
+    expect_true(model_legs >= 2, $sformatf("%0d refresh legs in the model", model_legs));
+    expect_true(vfly ? legs_down == model_legs && legs_up == 0 : legs_up == model_legs && legs_down == 0,
+                $sformatf("%0d legs up, %0d legs down, model %0d", legs_up, legs_down, model_legs));
+    end_case();
+  endtask
+
+  // Legs that alternate keep the longest period, legs one way shorten it
+  task automatic case_refresh_period(string name, bit alternate);
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    vfly_high   = 1'b0;
+    follow_legs = alternate;
+    run_for(6 * SHORT_REFRESH * 2 * HALF);
+    expect_true(alternate ? legs_up + legs_down <= 7 && legs_down >= 2 : legs_up >= 10,
+                $sformatf("%0d legs up, %0d legs down in %0d cycles", legs_up, legs_down, 6 * SHORT_REFRESH));
+    expect_true(refresh_shift == (alternate ? 0 : SHORT_STEPS), $sformatf("period shift %0d", refresh_shift));
+    end_case();
+  endtask
+
+  // VBAT-good low at two refreshes in a row returns to PRECHARGE
+  task automatic case_refresh_brownout(string name);
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    battery_script = "00";
+    script_next    = 0;
+    run_for(3 * SHORT_REFRESH * 2 * HALF);
+    expect_true(brownouts == 1 && model_brownouts == 1,
+                $sformatf("%0d returns to PRECHARGE, model %0d, 1 expected", brownouts, model_brownouts));
+    end_case();
+  endtask
+
+  // Pulses strobe fccomp often enough that no refresh is asked
+  task automatic case_refresh_loaded(string name);
+    begin_case(name, 1'b0);
+    run_pulses(6 * SHORT_REFRESH);
+    expect_true(model_refreshes == 0 && legs_up + legs_down == 0,
+                $sformatf("%0d refreshes, %0d legs under load", model_refreshes, legs_up + legs_down));
+    end_case();
+  endtask
+
   task automatic case_random(string name);
     begin_case(name, 1'b0);
     random_plan = 1'b1;
@@ -997,8 +1128,9 @@ module alt3lvl_seq_check_tb;
     random_plan = 1'b0;
     vout_low    = 1'b0;
     #(20 * HALF);
-    $display("    %s: %0d pulses, %0d on-times cut, %0d late returns, %0d timeouts, %0d returns to PRECHARGE, %0d resets",
-             case_name, pulses, model_cuts, model_late_returns, model_timeouts, model_brownouts, random_resets);
+    $display("    %s: %0d pulses, %0d on-times cut, %0d late returns, %0d timeouts, %0d returns to PRECHARGE, %0d resets, %0d refreshes",
+             case_name, pulses, model_cuts, model_late_returns, model_timeouts, model_brownouts, random_resets,
+             model_refreshes);
     expect_true(model_pulses == pulses, $sformatf("%0d pulses, model %0d", pulses, model_pulses));
     expect_true(model_cuts > 0 && model_late_returns > 0 && model_timeouts > 0 && model_brownouts > 0,
                 "the run missed an event order");
@@ -1058,6 +1190,13 @@ module alt3lvl_seq_check_tb;
 
     case_reset_inside("reset_inside_on_time", 100.0);
     case_reset_inside("reset_inside_zero_state", 300.0);
+
+    case_refresh("idle_refresh_vfly_low", 1'b0);
+    case_refresh("idle_refresh_vfly_high", 1'b1);
+    case_refresh_period("idle_refresh_alternating", 1'b1);
+    case_refresh_period("idle_refresh_one_way", 1'b0);
+    case_refresh_brownout("idle_refresh_brownout");
+    case_refresh_loaded("idle_refresh_under_load");
 
     case_random("random_10000_pulses");
 

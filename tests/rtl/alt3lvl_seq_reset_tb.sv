@@ -11,7 +11,7 @@ module alt3lvl_seq_reset_tb;
 
   logic        clk, rst_n;
   logic        reg_low, fc_high, vbat_good, il_pos, ton_done, zero;
-  logic [11:0] outputs;
+  logic [13:0] outputs;
 
   alt3lvl_seq dut (
       .clk         (clk),
@@ -22,12 +22,14 @@ module alt3lvl_seq_reset_tb;
       .il_pos      (il_pos),
       .ton_done    (ton_done),
       .zero        (zero),
-      .g0          (outputs[11]),
-      .g1          (outputs[10]),
-      .g2          (outputs[9]),
-      .g3          (outputs[8]),
-      .damp        (outputs[7]),
-      .pre_en      (outputs[6]),
+      .g0          (outputs[13]),
+      .g1          (outputs[12]),
+      .g2          (outputs[11]),
+      .g3          (outputs[10]),
+      .damp        (outputs[9]),
+      .pre_en      (outputs[8]),
+      .pre_up      (outputs[7]),
+      .pre_dn      (outputs[6]),
       .soft_start  (outputs[5]),
       .sns_en      (outputs[4]),
       .ton_start   (outputs[3]),
@@ -38,12 +40,14 @@ module alt3lvl_seq_reset_tb;
 
   function automatic string output_name(int bit_index);
     case (bit_index)
-      11:      return "g0";
-      10:      return "g1";
-      9:       return "g2";
-      8:       return "g3";
-      7:       return "damp";
-      6:       return "pre_en";
+      13:      return "g0";
+      12:      return "g1";
+      11:      return "g2";
+      10:      return "g3";
+      9:       return "damp";
+      8:       return "pre_en";
+      7:       return "pre_up";
+      6:       return "pre_dn";
       5:       return "soft_start";
       4:       return "sns_en";
       3:       return "ton_start";
@@ -101,13 +105,13 @@ module alt3lvl_seq_reset_tb;
   // Checks after the release
   // ----------------------------------------------------------------------------
 
-  logic [11:0] unknown, trial_unknown;
+  logic [13:0] unknown, trial_unknown;
 
   task automatic check_outputs(string when);
-    logic [11:0] now;
-    now = 12'b0;
-    for (int i = 0; i < 12; i++) now[i] = $isunknown(outputs[i]);
-    for (int i = 11; i >= 0; i--)
+    logic [13:0] now;
+    now = 14'b0;
+    for (int i = 0; i < 14; i++) now[i] = $isunknown(outputs[i]);
+    for (int i = 13; i >= 0; i--)
       if (now[i]) $display("    %s: %s is %b", when, output_name(i), outputs[i]);
     unknown       = unknown | now;
     trial_unknown = trial_unknown | now;
@@ -117,7 +121,7 @@ module alt3lvl_seq_reset_tb;
   // time after a clock edge, inputs then legal, outputs sampled at several
   // times up to soft start
   task automatic trial(string name, real release_after_edge);
-    trial_unknown = 12'b0;
+    trial_unknown = 14'b0;
     scrambling    = 1'b1;
     rst_n         = 1'bx;
     #(3 * HALF + 0.3);
@@ -146,11 +150,11 @@ module alt3lvl_seq_reset_tb;
     repeat (1010) @(clk);
     #1.0;
     check_outputs({name, " after PRECHARGE"});
-    $display("%s %s", trial_unknown == 12'b0 ? "PASS" : "FAIL", name);
+    $display("%s %s", trial_unknown == 14'b0 ? "PASS" : "FAIL", name);
   endtask
 
   initial begin
-    unknown       = 12'b0;
+    unknown       = 14'b0;
     scrambling    = 1'b1;
     clock_running = 1'b0;
     rst_n         = 1'bx;
