@@ -48,19 +48,35 @@ Xdut1    vdd1 0 in1 vhi1_dut 0    out1 outb1 0 alt3lvl_lvlshift
 Xdut2    vdd2 0 in2 vhi2_dut 0    out2 outb2 0 alt3lvl_lvlshift
 Xdut3    vdd  0 in3 vhi3     vlo3 out3 outb3 0 alt3lvl_lvlshift
 Xdut4    vdd  0 in4 vhi4     vlo4 out4 outb4 0 alt3lvl_lvlshift
-* first driver stage on each output
-.subckt first_stage a y hi lo
-Xp y a hi hi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn y a lo lo sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends first_stage
-Xl1      out1  l1  vhi1 0    first_stage
-Xl1b     outb1 l1b vhi1 0    first_stage
-Xl2      out2  l2  vhi2 0    first_stage
-Xl2b     outb2 l2b vhi2 0    first_stage
-Xl3      out3  l3  vhi3 vlo3 first_stage
-Xl3b     outb3 l3b vhi3 vlo3 first_stage
-Xl4      out4  l4  vhi4 vlo4 first_stage
-Xl4b     outb4 l4b vhi4 vlo4 first_stage
+* Each output carries the gates that its shifter drives in the converter:
+* the M2 request gates on F2 in the flying domain, the M0 taper and refresh
+* NOR on F0 in the stepping domain, and fccomp's sampling switches on SAMPHB
+* in the battery domain. The other outputs drive nothing there.
+.subckt load_f2 a hi lo
+XMA21 ya21 a hi hi sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD21 yd21 a hi hi sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMA25 ya25 a lo lo sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD22 yd22 a lo lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLX3 ylx3 a lo lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends load_f2
+.subckt load_f0 a hi lo
+XMH1  yh1  a hi hi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH9  yh9  a hi hi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2  yh2  a lo lo sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH11 yh11 a lo lo sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends load_f0
+.subckt load_samphb a hi lo
+XMst yst a hi hi sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsb ysb a hi hi sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsv ysv a hi hi sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrt yrt a lo lo sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrb yrb a lo lo sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrv yrv a lo lo sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends load_samphb
+Xl1      out1  vhi1 0    load_f2
+Xl2b     outb2 vhi2 0    load_samphb
+Xl3      out3  vhi3 vlo3 load_f0
+Xl4      out4  vhi4 vlo4 load_f0
 
 .save v(vdd) v(in1) v(in2) v(out1) v(outb1) v(out2) v(outb2) v(vhi1) v(vhi2)
 .save v(out3) v(outb3) v(vlo3) v(vhi3) v(out4) v(outb4) v(vlo4) v(vhi4)
