@@ -489,12 +489,25 @@ def steady(waves, options):
 
 
 def loadstep(waves, options):
+    """Errors over the run from --start, and how far VOUT still fell at the end of the high phase.
+
+    vout_drift_mv is the lowest VOUT of the --window before the high phase
+    ends (--step-end) below that of the window before it: positive while the
+    output is still falling.
+    """
     time = vector(waves, "time")
     start, stop = options.start, time[-1]
+    vout = vector(waves, "v(vout)")
+    end, window = options.step_end, options.window
+    if end > stop or end - 2 * window < start:
+        raise WaveformError(f"the high phase end at {end:.3g} s leaves no two windows inside the run")
+    last = np.min(within(time, vout, end - window, end))
+    before = np.min(within(time, vout, end - 2 * window, end - window))
     return {
-        "vout_err_pct": worst_error_pct(time, vector(waves, "v(vout)"), options.vout, start, stop),
+        "vout_err_pct": worst_error_pct(time, vout, options.vout, start, stop),
         "vfly_err_pct": worst_error_pct(time, flying_voltage(waves), vector(waves, "v(vbat)") / 2, start, stop),
         "vsw_max_v": stress(waves, options, start, stop),
+        "vout_drift_mv": float(before - last) * 1e3,
         **pulse_figures(waves, options.stage),
     }
 
@@ -628,13 +641,15 @@ def main(argv=None):
     parser.add_argument("--ramp", type=float, default=None, help="start of the battery ramp, s")
     parser.add_argument("--after", type=float, default=None, help="check time after the ramp starts, s")
     parser.add_argument("--stage", default=None, help="instance path of the power stage, such as xdut.xpwr")
+    parser.add_argument("--step-end", type=float, default=None, help="end of the load step's high phase, s")
+    parser.add_argument("--window", type=float, default=None, help="each of the two windows before --step-end, s")
     parser.add_argument("--cases", type=int, default=None, help="number of commutation cases")
     parser.add_argument("--deck", default=None, help="the run's deck, whose devices the stress figure counts")
     parser.add_argument("--log", default=None, help="run log holding the analysis time")
     options = parser.parse_args(argv)
 
     needed = {"steady": ["cout", "cfly", "coil", "period", "start", "vout", "stage", "deck"],
-              "loadstep": ["start", "vout", "stage", "deck"],
+              "loadstep": ["start", "vout", "stage", "deck", "step_end", "window"],
               "startup": ["vout", "band", "stage", "deck"],
               "precharge": ["ramp", "after", "stage", "deck"],
               "quiescent": ["cout", "cfly", "coil", "period", "start"],
@@ -643,6 +658,8 @@ def main(argv=None):
     missing = [name for name in needed if getattr(options, name) is None]
     if missing:
         parser.error(f"{options.bench} needs {', '.join('--' + name for name in missing)}")
+    if options.window is not None and options.window <= 0:
+        parser.error("--window must be positive")
     if options.cases is not None and options.cases < 1:
         parser.error("--cases must be 1 or more")
 

@@ -504,8 +504,9 @@ def steady_command(path, start="0"):
             "--start", start, "--vout", "1.0", "--stage", STAGE, "--deck", CONVERTER_DECK]
 
 
-def loadstep_command(path):
-    return ["loadstep", str(path), "--start", "0", "--vout", "1.0", "--stage", STAGE, "--deck", CONVERTER_DECK]
+def loadstep_command(path, step_end="1e-6", window="0.4e-6"):
+    return ["loadstep", str(path), "--start", "0", "--vout", "1.0", "--stage", STAGE, "--deck", CONVERTER_DECK,
+            "--step-end", step_end, "--window", window]
 
 
 def test_loadstep_prints_the_pulse_figures(tmp_path, capsys):
@@ -515,6 +516,24 @@ def test_loadstep_prints_the_pulse_figures(tmp_path, capsys):
     assert list(figures)[:3] == ["vout_err_pct", "vfly_err_pct", "vsw_max_v"]
     assert (figures["pulses_no_ontime"], figures["pulses_extra_ontime"]) == (1, 0)
     assert figures["turnoff_min_ma"] == pytest.approx(-2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("fall, drift", [(0.004, 1.6), (-0.004, -1.6)])
+def test_loadstep_drift_known_answer(tmp_path, capsys, fall, drift):
+    # VOUT moves by -fall volts per microsecond from 0.5 us on. The windows are
+    # 0.6 us to 1.0 us and 1.0 us to 1.4 us, so a fall puts their lowest values
+    # at 1.0 us and 1.4 us (1.6 mV apart), a rise at 0.6 us and 1.0 us.
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s2", -1e-3)])
+    time = waves["time"]
+    waves["v(vout)"] = 1.0 - fall * np.clip(time - 0.5e-6, 0.0, None) * 1e6
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves), "1.4e-6", "0.4e-6")) == 0
+    assert printed(capsys)["vout_drift_mv"] == pytest.approx(drift, rel=1e-6)
+
+
+def test_loadstep_drift_window_outside_the_run_fails(tmp_path):
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s2", -1e-3)])
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves), "3e-6", "0.4e-6")) == 1
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves), "0.5e-6", "0.4e-6")) == 1
 
 
 def test_loadstep_without_a_turnoff_prints_nothing(tmp_path, capsys):
