@@ -478,3 +478,74 @@ commit 22c015a where it is named.
      - lvlshift_delay 0.67 ns to 1.40 ns (extracted), commutation
        undershoot of BOT 0.173 V at worst (extracted drivers),
        regcomp_offset_mismatch 0.83 mV sigma in 20 samples, all met.
+
+6 Planted faults
+================
+
+Three slips a designer could make are kept as patches under tests/faults/
+and are planted by the faults check of signoff, which applies each one with
+`patch -p1` to a copy of the project, rebuilds what it touches and reruns
+the row that must catch it. Each patch begins with lines that mark it as a
+deliberate test bug. The logic and circuit faults are entries of
+signoff/alt3lvl.toml and the layout fault is an entry of
+signoff/alt3lvl_fccomp.toml.
+
+The table below gives each patch, the slip it models and the row that
+catches it. The figures come from the sources of this branch, each patch
+applied to a scratch copy: `make -s logic-bench` in Icarus for the
+sequencer, `signoff sim` of the fccomp bench on the extracted fccomp, and
+`signoff sim` of the sensor bench on the schematic. The benches ran at the
+four locked corners, each at its own battery voltage (tt 3.0 V, ss_cold and
+ss_hot 2.5 V, ff_cold 3.3 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 14 19 19
+
+   * - Patch
+     - Slip
+     - Caught by
+     - Clean
+     - Faulty
+   * - fault_logic
+     - The redundant state selection in rtl/alt3lvl_seq.sv is written as
+       an equality, so S2 is chosen when the fccomp reading and the sign
+       agree.
+     - logic_bench (logic.failures, at most 0)
+     - 0 failed checks
+     - 46 777 failed checks, in 29 of the 33 cases, the 10 000 random
+       pulses among them
+   * - fault_layout
+     - The VBAT/4 tap's top-plate strip is left out of the bottom dummy
+       row of the divider array, while the TOP/2 strip still runs over all
+       four rows. LVS and DRC pass.
+     - fccomp_threshold (fccomp.fccomp_error_pct, within 0.5 %)
+     - -0.079 % to +0.041 %
+     - +0.80 % (ss_hot) to +1.03 % (ff_cold)
+   * - fault_circuit
+     - XMA of the sensor's common-gate pair has its source on srcb, the
+       reference switch's node, as if its line were copied from XMB's.
+     - sensor_sign (sensor.wrong_sign_ma, at most 5 mA)
+     - 0.47 mA to 0.55 mA
+     - 10 mA, the peak of the sweep, at every corner
+
+In the layout fault the extracted capacitance from the VBAT/4 tap to VSS
+falls from 316 fF to 267 fF, against 260 fF to 263 fF on the TOP/2 tap
+(`signoff extract`). The threshold then moves by 0.88 to 1.06 points. With
+the strip left out of both dummy rows (97 fF) the threshold left the bench's
++-20 mV window of TOP, FCHIGH never flipped and the row was not measured.
+The bench can therefore report a threshold error only up to 1.2 % at 3.3 V
+and 1.6 % at 2.5 V. In the circuit fault SIGN stays low from about 0.2 us to
+the end of the run at every corner, so the sensor reads no positive current
+over the whole positive half of the sweep.
+
+`signoff run signoff/alt3lvl_fccomp.toml --only faults` caught fault_layout
+with the same four figures. The faults check of signoff/alt3lvl.toml was not
+run. Its two entries rest on the scratch runs above.
+
+A swapped input pair of regcomp was also tried and is not caught by the
+regcomp bench. The inverted comparator changes its decision at the first
+strobe of each ramp, at 0.9855 V going up and 1.0145 V going down, and the
+mean of the two reads an offset of -0.005 mV at tt (0.000 mV clean), so
+regcomp_offset_mismatch holds. Such a fault is left to the whole-converter
+rows, which were not run with it.

@@ -209,5 +209,5 @@ layouts (`make gds`), runs the tests and
 | model/ | the Python model of the converter and the decks of its command bench |
 | flow/ | the OpenROAD flow script, its configuration and SDC |
 | signoff/ | the sign-off configurations (the converter and each drawn cell), the locked limits and the list of open items |
-| tests/ | pytest tests, the sequencer testbench in tests/rtl, and test inputs in tests/cases |
+| tests/ | pytest tests, the sequencer testbench in tests/rtl, test inputs in tests/cases, and the planted faults in tests/faults (design review, section 6) |
 | doc/ | design review, design notes and layout pictures |
