@@ -12,7 +12,7 @@ VVP     ?= vvp
 PYTHON  ?= python3
 GDS     := $(BUILD)/gds
 
-.PHONY: all cosim gds layout-png saves test steady model logic crossings powerup clean
+.PHONY: all cosim gds layout-png saves test steady model logic mutants crossings powerup clean
 
 all: cosim gds
 
@@ -113,6 +113,10 @@ $(LOGIC)/alt3lvl_seq_reset.vvp: $(RESET_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
 # Routed sequencer and its figures, in build/flow
 flow:
 	flow/run.sh
+
+# Slips in measure.py that the measurement tests must catch, outside CI
+mutants:
+	$(PYTHON) tests/mutants/measure_mutants.py
 
 # Block benches at the crossings of the ranges, outside CI
 CROSSINGS := regcomp fccomp ontime turnoff sensor commutation vbatgood lvlshift

@@ -607,6 +607,48 @@ def idle(waves, options):
             "vfly_err_pct": abs(error[-1])}
 
 
+def sensor(waves, options):
+    """Largest swept current at which SIGN reads the wrong sign, and the sensor's supply current.
+
+    The deck sweeps the current out of LX through i(vil) and feeds the sensor
+    through i(vsense). The supply current is the mean over --start to --stop.
+    """
+    time = vector(waves, "time")
+    current_ma = vector(waves, "i(vil)") * 1e3
+    sign_high = vector(waves, "v(sign_b)") > vector(waves, "v(vdd)") / 2
+    wrong = sign_high != (current_ma > 0)
+    if options.stop <= options.start or options.stop > time[-1]:
+        raise WaveformError(f"the supply window {options.start:.3g} s to {options.stop:.3g} s is not inside the run")
+    return {"wrong_sign_ma": float(np.max(np.abs(current_ma) * wrong)),
+            "sensor_current_ua": mean(time, vector(waves, "i(vsense)"), options.start, options.stop) * 1e6}
+
+
+def vbatgood(waves, options):
+    """VBAT-good strobe by strobe over a battery ramp and dip.
+
+    Strobe k decides at --start + k periods, where VBAT is taken, and
+    VBAT-good is read through its kit buffer 10 ns before the next rising
+    edge, half a period later. The dip starts at the first decision with the
+    source more than 0.1 V under its peak so far.
+    """
+    time = vector(waves, "time")
+    count = int(np.floor((time[-1] - options.start - options.period / 2) / options.period)) + 1
+    if count < 1:
+        raise WaveformError("the run holds no whole strobe")
+    decide = options.start + options.period * np.arange(count)
+    read = decide + options.period / 2 - 10e-9
+    vbat = np.interp(decide, time, vector(waves, "v(vbat)"))
+    source = np.interp(decide, time, vector(waves, "v(bat)"))
+    good = np.interp(read, time, vector(waves, "v(vbgood_buf)")) > np.interp(read, time, vector(waves, "v(vdd)")) / 2
+    if not np.any(good):
+        raise WaveformError("no strobe read VBAT-good")
+    dip = source < np.maximum.accumulate(source) - 0.1
+    dip = np.cumsum(dip) > 0
+    return {"vbatgood_low_v": float(np.min(vbat[good])), "vbatgood_rise_v": float(vbat[good][0]),
+            "vbatgood_dip_low": float(np.any(dip & ~good)),
+            "vbatgood_dip_min_v": float(np.min(vbat[dip])) if np.any(dip) else 1e3}
+
+
 def commutation(waves, options):
     """Largest terminal pair of any stressed device over every case of the commutation bench.
 
@@ -624,7 +666,7 @@ def commutation(waves, options):
 
 
 BENCHES = {"steady": steady, "commutation": commutation, "loadstep": loadstep, "startup": startup, "precharge": precharge,
-           "quiescent": quiescent, "idle": idle}
+           "quiescent": quiescent, "idle": idle, "sensor": sensor, "vbatgood": vbatgood}
 
 
 def main(argv=None):
@@ -636,6 +678,7 @@ def main(argv=None):
     parser.add_argument("--coil", type=float, default=None, help="coil inductance, H")
     parser.add_argument("--period", type=float, default=None, help="clock period, s")
     parser.add_argument("--start", type=float, default=None, help="start of the measuring window, s")
+    parser.add_argument("--stop", type=float, default=None, help="end of the measuring window, s")
     parser.add_argument("--vout", type=float, default=None, help="nominal output, V")
     parser.add_argument("--band", type=float, default=None, help="settling band, % of the nominal output")
     parser.add_argument("--ramp", type=float, default=None, help="start of the battery ramp, s")
@@ -654,7 +697,9 @@ def main(argv=None):
               "precharge": ["ramp", "after", "stage", "deck"],
               "quiescent": ["cout", "cfly", "coil", "period", "start"],
               "commutation": ["cases", "start", "stage", "deck"],
-              "idle": []}[options.bench]
+              "idle": [],
+              "sensor": ["start", "stop"],
+              "vbatgood": ["start", "period"]}[options.bench]
     missing = [name for name in needed if getattr(options, name) is None]
     if missing:
         parser.error(f"{options.bench} needs {', '.join('--' + name for name in missing)}")

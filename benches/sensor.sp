@@ -29,7 +29,8 @@ Xsw     vbat 0 vdd top bot lx vout g0 g1 g2 g3 dn dp alt3lvl_switches
 * Coil current
 * ----------------------------------------------------------------------------
 * Positive current leaves LX, as in the zero state, and pulls LX below VSS.
-Iil     lx       0    pwl(0 -10m 20u 10m 40u -10m)
+Vil     lx       lx_i 0
+Iil     lx_i     0    pwl(0 -10m 20u 10m 40u -10m)
 
 * ----------------------------------------------------------------------------
 * Bias and sensor
@@ -41,28 +42,15 @@ Xsns    vdd_sns 0 lx en isns sign zero alt3lvl_sensor
 Xbsign  sign     0 0 vdd vdd sign_b sky130_fd_sc_hd__buf_2
 Xbzero  zero     0 0 vdd vdd zero_b sky130_fd_sc_hd__buf_2
 
-.save v(vdd) v(lx) v(sign_b) v(zero_b) i(Vsense)
+.save v(vdd) v(lx) v(sign_b) v(zero_b) i(Vsense) i(Vil)
 .tran 10n 40u 0 20n
 
+* The sensor's supply current is taken from 1 us to 9 us, before the first
+* crossing. Near a crossing the slow sweep holds the output stage near
+* mid-rail for a long time, which a real zero state passes in nanoseconds.
 .control
 run
-
-* SIGN against the sign of the swept current
-let half     = v(vdd)[0] / 2
-let il_ma    = 10 - abs(time - 20u) * 1e6
-let sign_hi  = v(sign_b) gt half
-let il_pos   = il_ma gt 0
-let wrong    = abs(sign_hi - il_pos)
-let wrong_ma = wrong * abs(il_ma)
-let wrong_sign_ma = vecmax(wrong_ma)
-echo wrong_sign_ma = $&wrong_sign_ma
-
-* Supply current while enabled, taken before the first crossing. Near a
-* crossing the slow sweep holds the output stage near mid-rail for a long time,
-* which a real zero state passes in nanoseconds.
-meas tran charge integ i(Vsense) from=1u to=9u
-let sensor_current_ua = charge / 8u * 1e6
-echo sensor_current_ua = $&sensor_current_ua
+write sensor.raw
 .endc
 
 .end

@@ -76,71 +76,11 @@ Xload_vb vbgood   0 0 vdd vdd vbgood_buf sky130_fd_sc_hd__buf_2
 .options reltol=1e-4 method=gear klu
 .tran 10n {t_stop} 0 5n
 
+* Strobe k runs from 0.5 us + k us to 1.0 us + k us, so measure.py takes
+* VBAT as the latch closes at 1.0 us + k us.
 .control
 run
 write vbatgood.raw
-
-* ----------------------------------------------------------------------------
-* Decisions strobe by strobe
-* ----------------------------------------------------------------------------
-* Strobe k runs from 0.5 us + k us to 1.0 us + k us. VBAT is taken as the
-* latch closes, and VBAT-good through its kit buffer 10 ns before the next
-* rising edge, where the sequencer samples it.
-linearize v(vdd) v(bat) v(vbat) v(vbgood_buf)
-let half    = v(vdd)[0] / 2
-
-let step    = time[1] - time[0]
-let count   = floor((time[length(time) - 1] - 1.5u) / 1u)
-let k       = 0
-let low     = 1e3
-let rise    = 0
-let found   = 0
-let dip_low = 0
-let dip_min = 1e3
-let peak    = 0
-let in_dip  = 0
-while k < count
-  let at_decide = nint((1.0u + k * 1u) / step)
-  let at_read   = nint((1.49u + k * 1u) / step)
-  let vb        = v(vbat)[at_decide]
-  let good      = v(vbgood_buf)[at_read] gt half
-  if v(bat)[at_decide] gt peak
-    let peak = v(bat)[at_decide]
-  end
-  if good
-    if vb lt low
-      let low = vb
-    end
-    if found eq 0
-      let rise  = vb
-      let found = 1
-    end
-  end
-  if v(bat)[at_decide] lt (peak - 0.1)
-    let in_dip = 1
-  end
-  if in_dip
-    if vb lt dip_min
-      let dip_min = vb
-    end
-    if good eq 0
-      let dip_low = 1
-    end
-  end
-  let k = k + 1
-end
-
-* No figure is printed when no strobe reads good, so the row fails.
-if found
-  let vbatgood_low_v  = low
-  let vbatgood_rise_v = rise
-  echo vbatgood_low_v = $&vbatgood_low_v
-  echo vbatgood_rise_v = $&vbatgood_rise_v
-end
-let vbatgood_dip_low = dip_low
-let vbatgood_dip_min_v = dip_min
-echo vbatgood_dip_low = $&vbatgood_dip_low
-echo vbatgood_dip_min_v = $&vbatgood_dip_min_v
 rusage time
 .endc
 

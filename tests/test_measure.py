@@ -758,3 +758,204 @@ def test_idle_needs_the_leg_commands(tmp_path):
 def test_idle_without_a_quiet_window_fails(tmp_path):
     waves = idle_waves([(17e-6, 1)])
     assert measure.main(["idle", str(write_binary(tmp_path / "idle.raw", waves))]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Known answers of each bench command
+# ----------------------------------------------------------------------------
+# Each test builds a waveform whose figures are worked out by hand in its
+# comments, and asserts every figure that a row reads.
+
+def test_precharge_reads_its_own_instant(tmp_path, capsys):
+    # TOP rises at 1 V/ms through 1.5 V at 520 us (ramp 20 us + 500 us), so
+    # the error is 0 there, 1.33 % at 500 us and 18.7 % at 800 us.
+    time = np.linspace(0, 800e-6, 8001)
+    waves = precharge_waves(time, 1.5, "xpwr")
+    waves["v(top)"] = 1.5 + (time - 520e-6) * 1e3
+    assert measure.main(precharge_command(write_binary(tmp_path / "precharge.raw", waves))) == 0
+    assert printed(capsys)["vfly_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def ramp(time, first, last):
+    return first + (last - first) * time / time[-1]
+
+
+def energy_waves():
+    """Three pulses over 3 us with VOUT rising 0.99 V to 1.01 V and VFLY 1.65 V to 1.6995 V.
+
+    Battery 3.3 V at 8 mA, controller rail 1.8 V at 0.5 mA, load 20 mA.
+    """
+    waves = pulse_waves([Pulse("s1", -1e-3), Pulse("s2", -1e-3), Pulse("s1", -1e-3)])
+    time = waves["time"]
+    waves["v(vout)"] = ramp(time, 0.99, 1.01)
+    waves["v(top)"] = waves["v(bot)"] + ramp(time, 1.65, 1.6995)
+    waves["i(vibat)"] = np.full_like(time, 8e-3)
+    waves["i(vidd)"] = np.full_like(time, 0.5e-3)
+    waves["i(viload)"] = np.full_like(time, 20e-3)
+    return waves
+
+
+def test_steady_known_answer(tmp_path, capsys):
+    waves = energy_waves()
+    assert measure.main(steady_command(write_binary(tmp_path / "steady.raw", waves))) == 0
+    figures = printed(capsys)
+
+    # Over 3 us: supplied 3.3 * 8 mA * 3 us + 1.8 * 0.5 mA * 3 us = 81.9 nJ;
+    # stored 0.5 * 470 nF * (1.01^2 - 0.99^2) = 9.494 nJ in Cout and
+    # 0.5 * 100 nF * (1.6995^2 - 1.65^2) = 8.290 nJ in Cfly, none in the coil;
+    # delivered 20 mA * 1.0 V mean * 3 us = 60 nJ, so 60 / 64.116 = 93.58 %.
+    supplied = 3.3 * 8e-3 * 3e-6 + 1.8 * 0.5e-3 * 3e-6
+    stored = 0.5 * 470e-9 * (1.01 ** 2 - 0.99 ** 2) + 0.5 * 100e-9 * (1.6995 ** 2 - 1.65 ** 2)
+    assert figures["eff_pct"] == pytest.approx(100 * 60e-9 / (supplied - stored), rel=1e-4)
+    assert figures["vout_err_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["vfly_err_pct"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["vout_mean_v"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["vsw_max_v"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_loadstep_known_answer(tmp_path, capsys):
+    # The same VOUT and VFLY ramps: 1 % and 3 % at the end of the run
+    waves = energy_waves()
+    assert measure.main(loadstep_command(write_binary(tmp_path / "loadstep.raw", waves), "3e-6", "1e-6")) == 0
+    figures = printed(capsys)
+    assert figures["vout_err_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["vfly_err_pct"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["vsw_max_v"] == pytest.approx(1.8, rel=1e-6)
+
+    # VOUT rises, so the lowest of the last window (2 us to 3 us) is above
+    # that of the one before (1 us to 2 us) by 20 mV / 3
+    assert figures["vout_drift_mv"] == pytest.approx(-20.0 / 3, rel=1e-4)
+
+
+def quiescent_command(path):
+    return ["quiescent", str(path), "--cout", "470e-9", "--cfly", "100e-9", "--coil", "4.7e-6", "--period", "1e-6",
+            "--start", "0"]
+
+
+def test_quiescent_known_answer(tmp_path, capsys):
+    # Over 20 us: 3.3 V at 1 uA and 1.8 V at 0.5 uA supply 84 pJ, and VOUT
+    # falling from 1.0 V to 0.9999 V gives back 0.5 * 470 nF * (1 - 0.9999^2)
+    # = 47.0 pJ, so 131.0 pJ over 20 us is 6.55 uW.
+    time = np.linspace(0, 20e-6, 2001)
+    waves = {"time": time, "v(vbat)": np.full_like(time, 3.3), "i(vibat)": np.full_like(time, 1e-6),
+             "v(vdd)": np.full_like(time, 1.8), "i(vidd)": np.full_like(time, 0.5e-6),
+             "v(vout)": ramp(time, 1.0, 0.9999), "v(top)": np.full_like(time, 1.65), "v(bot)": np.zeros_like(time),
+             "i(l1)": np.zeros_like(time), "v(xdut.tonstart)": np.zeros_like(time)}
+    assert measure.main(quiescent_command(write_binary(tmp_path / "quiescent.raw", waves))) == 0
+    figures = printed(capsys)
+    given_back = 0.5 * 470e-9 * (1.0 - 0.9999 ** 2)
+    assert figures["power_uw"] == pytest.approx((84e-12 + given_back) / 20e-6 * 1e6, rel=1e-4)
+    assert figures["pulses"] == 0
+
+
+def startup_command(path):
+    return ["startup", str(path), "--vout", "1.0", "--band", "3", "--stage", STAGE, "--deck", CONVERTER_DECK]
+
+
+def test_startup_known_answer(tmp_path, capsys):
+    # Pulses every 1 us from 0.1 us. VOUT ramps from 0 V at 0.1 us to 1.0 V at
+    # 50.1 us, so it enters the 3 % band at 48.6 us, 48.5 us after the first
+    # pulse, and stays.
+    waves = pulse_waves([Pulse("s1" if k % 2 else "s2", -1e-3) for k in range(60)], step=2 * NS)
+    time = waves["time"]
+    waves["v(vout)"] = np.clip((time - 0.1e-6) / 50e-6, 0.0, 1.0)
+    assert measure.main(startup_command(write_binary(tmp_path / "startup.raw", waves))) == 0
+    figures = printed(capsys)
+    assert figures["first_pulse_us"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(48.5, abs=1e-3)
+    assert figures["vsw_max_v"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["pulses_no_ontime"] == 0
+
+
+def sensor_waves(threshold_ma):
+    """A 10 mA triangle from -10 mA through +10 mA at 20 us, SIGN high above threshold_ma."""
+    time = np.linspace(0, 40e-6, 40001)
+    current = (10.0 - np.abs(time - 20e-6) * 1e6) * 1e-3
+    sign = np.where(current * 1e3 > threshold_ma, 1.8, 0.0)
+    supply = np.where(time < 9.5e-6, 20e-6, 50e-6)
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "i(vil)": current, "v(sign_b)": sign,
+            "i(vsense)": supply}
+
+
+@pytest.mark.parametrize("threshold, wrong", [(0.6, 0.6), (-0.4, 0.4)])
+def test_sensor_known_answer(tmp_path, capsys, threshold, wrong):
+    # SIGN reads high from threshold on: a late threshold is wrong up to it on
+    # the positive side, an early one down to it on the negative side. The
+    # supply draws 20 uA until 9.5 us.
+    path = write_binary(tmp_path / "sensor.raw", sensor_waves(threshold))
+    assert measure.main(["sensor", str(path), "--start", "1e-6", "--stop", "9e-6"]) == 0
+    figures = printed(capsys)
+    assert figures["wrong_sign_ma"] == pytest.approx(wrong, abs=2e-3)
+    assert figures["sensor_current_ua"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_sensor_with_an_inverted_sign_is_wrong_everywhere(tmp_path, capsys):
+    waves = sensor_waves(0.0)
+    waves["v(sign_b)"] = 1.8 - waves["v(sign_b)"]
+    assert measure.main(["sensor", str(write_binary(tmp_path / "sensor.raw", waves)), "--start", "1e-6",
+                         "--stop", "9e-6"]) == 0
+    assert printed(capsys)["wrong_sign_ma"] == pytest.approx(10.0, abs=2e-3)
+
+
+def vbatgood_waves():
+    """VBAT rises at 0.11 V/us to 3.3 V at 30 us, dips to 2.2 V at 40 us and is back at 3.3 V at 50 us."""
+    time = np.linspace(0, 60e-6, 6001)
+    vbat = np.interp(time, [0, 30e-6, 40e-6, 50e-6, 60e-6], [0.0, 3.3, 2.2, 3.3, 3.3])
+    good = np.where(vbat > 2.42, 1.8, 0.0)
+    return {"time": time, "v(bat)": vbat, "v(vbat)": vbat, "v(vbgood_buf)": good, "v(vdd)": np.full_like(time, 1.8)}
+
+
+def test_vbatgood_known_answer(tmp_path, capsys):
+    # Decisions at 1 us + k us, readings 0.49 us later. Rising, the reading at
+    # 22.49 us (2.474 V) is the first good one, and VBAT at its decision is
+    # 2.42 V. In the dip, the decision at 38 us reads 2.366 V, low, and the
+    # lowest VBAT at a decision is 2.2 V at 40 us. Rising again, the decision
+    # at 42 us (2.42 V) reads good.
+    path = write_binary(tmp_path / "vbatgood.raw", vbatgood_waves())
+    assert measure.main(["vbatgood", str(path), "--start", "1e-6", "--period", "1e-6"]) == 0
+    figures = printed(capsys)
+    assert figures["vbatgood_low_v"] == pytest.approx(2.42, abs=1e-6)
+    assert figures["vbatgood_rise_v"] == pytest.approx(2.42, abs=1e-6)
+    assert figures["vbatgood_dip_low"] == 1
+    assert figures["vbatgood_dip_min_v"] == pytest.approx(2.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("decision, vbat", [(10e-6, 1.1), (39e-6, 2.31)])
+def test_vbatgood_false_reading_is_the_low_figure(tmp_path, capsys, decision, vbat):
+    # A false good reading, before the first true one or inside the dip, must
+    # be the figure
+    waves = vbatgood_waves()
+    time = waves["time"]
+    read = decision + 0.49e-6
+    waves["v(vbgood_buf)"] = np.where((time > read - 0.2e-6) & (time < read + 0.1e-6), 1.8, waves["v(vbgood_buf)"])
+    path = write_binary(tmp_path / "vbatgood.raw", waves)
+    assert measure.main(["vbatgood", str(path), "--start", "1e-6", "--period", "1e-6"]) == 0
+    assert printed(capsys)["vbatgood_low_v"] == pytest.approx(vbat, abs=1e-6)
+
+
+def test_vbatgood_never_good_fails(tmp_path):
+    waves = vbatgood_waves()
+    waves["v(vbgood_buf)"] = np.zeros_like(waves["time"])
+    path = write_binary(tmp_path / "vbatgood.raw", waves)
+    assert measure.main(["vbatgood", str(path), "--start", "1e-6", "--period", "1e-6"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+def test_plots_need_their_runs(tmp_path, capsys):
+    import plots
+    assert plots.main([str(tmp_path), "--label", "test", "--out", str(tmp_path / "out")]) == 1
+    assert "no run folder" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        plots.main([str(tmp_path / "none"), "--label", "test", "--out", str(tmp_path / "out")])
+
+
+def test_plot_figure_must_be_printed_once(tmp_path):
+    import plots
+    (tmp_path / "post.log").write_text("eff_pct = 90.5\neff_pct = 91.0\n")
+    with pytest.raises(plots.PlotError):
+        plots.post_figure(tmp_path, "eff_pct")
+    (tmp_path / "post.log").write_text("eff_pct = 90.5\n")
+    assert plots.post_figure(tmp_path, "eff_pct") == 90.5
