@@ -783,3 +783,21 @@ benches/crossings.toml at ff_hot_lowvdd, schematic). By hand, one leg
 dissipates about 4 nJ in the divider (2.6 mA for 1 us across 1.65 V), about
 1 uW at the 4.1 ms period. The quiescent run lasts 200 us and holds no
 refresh, so its figure leaves this out.
+
+46 The load step ended before the output settled
+================================================
+
+The 2 mA phase of the load step lasted 70 us, and at ff_cold and 2.5 V the
+lowest VOUT was still falling when it ended, so vout_step judged a transient
+that had not settled. The phase now lasts 100 us (30 us to 130 us), the run
+ends 40 us after it, and the bench prints vout_drift_mv, the lowest VOUT of
+the last 10 us of the phase below that of the 10 us before, held by the own
+row loadstep_drift at 1 mV. A first trial with a 140 us phase gave at ff_cold
+and 2.5 V window minima that fell from 992.5 mV to 983.1 mV with pulses at
+every clock period, 0.25 mV in the last window, and vout_step 1.69 %, but
+took 1154 s of analysis time, and at 3.3 V the minima of successive windows
+moved by up to 1.4 mV with the phase of the pulses (992.5 mV to 993.9 mV)
+while the mean stayed put, which gave 1.28 mV. With the 100 us phase the
+figures are 0.43 mV and 1.55 % at ff_cold and 2.5 V, -0.42 mV at 3.3 V, and
+-0.09 mV and 0.74 mV at tt (`signoff sim` loadstep at ff_cold and tt, 2.5 V
+and 3.3 V, schematic), at 540 s to 838 s of analysis time.
