@@ -12,7 +12,7 @@ VVP     ?= vvp
 PYTHON  ?= python3
 GDS     := $(BUILD)/gds
 
-.PHONY: all cosim gds layout-png saves test steady model logic mutants crossings powerup clean
+.PHONY: all cosim gds layout-png saves test steady model logic plots mutants crossings powerup clean
 
 all: cosim gds
 
@@ -113,6 +113,12 @@ $(LOGIC)/alt3lvl_seq_reset.vvp: $(RESET_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
 # Routed sequencer and its figures, in build/flow
 flow:
 	flow/run.sh
+
+# Datasheet plots from the run folders of one sign-off, for example
+# make plots RUNS=build/signoff/alt3lvl/spec LABEL="CI run on commit 1234567"
+plots:
+	@test -n "$(RUNS)" -a -n "$(LABEL)" || { echo "make plots needs RUNS and LABEL" >&2; exit 1; }
+	$(PYTHON) benches/plots.py "$(RUNS)" --label "$(LABEL)" --out doc
 
 # Slips in measure.py that the measurement tests must catch, outside CI
 mutants:

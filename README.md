@@ -176,7 +176,12 @@ python3 -m pip install numpy pytest && make test
 slow and fast corners with a 5 % derate, in build/flow) and `make model`
 runs the model's command bench at the four corners. `make saves` writes the
 save lists of the stress figures (benches/stress_*.inc), which the tests
-compare with the netlists.
+compare with the netlists. `make layout-png` draws the layout views in doc/
+from the built GDS (layout/render.py), and `make plots RUNS=folder
+LABEL=text` draws the datasheet's plots (benches/plots.py, which needs
+matplotlib) from the run folders of one sign-off. `make mutants` applies
+each slip of tests/mutants/measure_mutants.py to a copy of measure.py and
+runs the measurement tests on it; every slip listed must be caught.
 
 Two longer runs stay outside CI. `make crossings` runs the block benches
 at the crossings of the specification's ranges (benches/crossings.toml,
