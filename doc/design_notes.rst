@@ -801,3 +801,42 @@ while the mean stayed put, which gave 1.28 mV. With the 100 us phase the
 figures are 0.43 mV and 1.55 % at ff_cold and 2.5 V, -0.42 mV at 3.3 V, and
 -0.09 mV and 0.74 mV at tt (`signoff sim` loadstep at ff_cold and tt, 2.5 V
 and 3.3 V, schematic), at 540 s to 838 s of analysis time.
+
+47 The drawn pairs saw different diffusion ends
+===============================================
+
+Magic's extraction gives no sa or sb, so the kit's length-of-diffusion
+stress appears in no extracted netlist. In fccomp the lvt pair was one
+island H Q Q H H Q Q H, with XMfh at both ends, and the fa/fb mirror, the
+VBAT-good pair and its mirror were drawn the same way. Each group is now
+drawn in islands of one finger of each side (AB BA BA AB for the pair, AB BA
+for the others) between dummy islands, so that both sides of a group see the
+same diffusion ends. A scratch deck of the schematic devices, one device per
+drawn finger with sa and sb set from the drawing and 0.5 uA a side, gives
+the offsets in the table below (tt, kit models), which
+the redraw brings to zero by construction (benches/lod_estimate.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before
+     - After
+   * - fccomp pair, pfet_01v8_lvt, 4 fingers of 5 um / 2 um a side
+     - +2.89 mV
+     - 0 mV
+   * - fa/fb mirror, nfet_01v8, 2 fingers of 2 um / 4 um a side
+     - -2.20 mV
+     - 0 mV
+   * - VBAT-good pair, nfet_01v8, 2 fingers of 1 um / 1 um a side
+     - -5.05 mV
+     - 0 mV
+
+The fccomp cell stays DRC and LVS clean. Its new row fccomp_threshold_mismatch
+(30 fixed-seed samples at tt on the extracted cell, 3 sigma) gives -0.85 %
+and +0.87 % of VBAT/2 at 2.5 V and 3.3 V against the 0.5 % that
+architecture section 5 allows, from random mismatch, not from the drawing
+(`signoff run signoff/alt3lvl_fccomp.toml --only spec`, 1343 s on three
+jobs). The 40 um2 pair and its mirror are too small for that bound; a pair
+of about four times the area or an offset-cancelled comparator is needed,
+and the row stands in signoff/pending.

@@ -201,18 +201,22 @@ class Channel:
 def lv_p_row(cell, y_edge):
     row = Row(cell, "p", y_edge, 1, 0.0, "VDD")
 
-    # lvt pair, ABBA halves of four fingers each, dummies at both ends
+    # Lvt pair in four islands AB BA BA AB, dummies at both ends. Each island
+    # holds one finger of each side, so both see the same diffusion ends.
     left, _ = row.island(["VDD", "VDD"], ["VDD"], 5.0, 2.0)
-    row.island(["fa", "ftail", "fb", "ftail", "fa", "ftail", "fb", "ftail", "fa"],
-               ["half_top", "quarter_bat", "quarter_bat", "half_top",
-                "half_top", "quarter_bat", "quarter_bat", "half_top"], 5.0, 2.0)
+    for strips, gates in ((["fa", "ftail", "fb"], ["half_top", "quarter_bat"]),
+                          (["fb", "ftail", "fa"], ["quarter_bat", "half_top"]),
+                          (["fb", "ftail", "fa"], ["quarter_bat", "half_top"]),
+                          (["fa", "ftail", "fb"], ["half_top", "quarter_bat"])):
+        row.island(strips, gates, 5.0, 2.0)
     _, right = row.island(["VDD", "VDD"], ["VDD"], 5.0, 2.0)
     row.box("lvtn", left - 0.2, -5.0 - dev.LVTN_GATE, right + 0.2, dev.LVTN_GATE)
     row.island(["VDD", "ftail"], ["pbias"], 2.0, 2.0, gap=1.0)
 
     # battery-good mirror, ABBA with dummies
     row.island(["VDD", "VDD"], ["VDD"], 1.0, 2.0)
-    row.island(["va", "VDD", "vc", "VDD", "va"], ["va", "va", "va", "va"], 1.0, 2.0)
+    row.island(["va", "VDD", "vc"], ["va", "va"], 1.0, 2.0)
+    row.island(["vc", "VDD", "va"], ["va", "va"], 1.0, 2.0)
     row.island(["VDD", "VDD"], ["VDD"], 1.0, 2.0)
 
     row.island(["VDD", "fo"], ["pbias"], 1.0, 2.0)
@@ -240,16 +244,18 @@ def lv_n_row(cell, y_edge):
     row = Row(cell, "n", y_edge, -1, 0.0, "VSS")
     row.island(["half_top", "VSS", "quarter_bat"], ["strobe_b", "strobe_b"], 0.42, 0.15)
 
-    # fa/fb mirror, ABBA with dummies
+    # fa/fb mirror in two islands AB BA, dummies at both ends
     row.island(["VSS", "VSS"], ["VSS"], 2.0, 4.0)
-    row.island(["fa", "VSS", "fb", "VSS", "fa"], ["fa", "fa", "fa", "fa"], 2.0, 4.0)
+    row.island(["fa", "VSS", "fb"], ["fa", "fa"], 2.0, 4.0)
+    row.island(["fb", "VSS", "fa"], ["fa", "fa"], 2.0, 4.0)
     row.island(["VSS", "VSS"], ["VSS"], 2.0, 4.0)
 
     row.island(["VSS", "vb_div"], ["strobe_b"], 0.42, 0.15)
 
-    # battery-good pair, ABBA with dummies
+    # battery-good pair in two islands AB BA, dummies at both ends
     row.island(["VSS", "VSS"], ["VSS"], 1.0, 1.0)
-    row.island(["va", "vtail", "vc", "vtail", "va"], ["vb_div", "VREF", "VREF", "vb_div"], 1.0, 1.0)
+    row.island(["va", "vtail", "vc"], ["vb_div", "VREF"], 1.0, 1.0)
+    row.island(["vc", "vtail", "va"], ["VREF", "vb_div"], 1.0, 1.0)
     row.island(["VSS", "VSS"], ["VSS"], 1.0, 1.0)
     row.island(["VSS", "vtail"], ["nbias"], 2.0, 2.0)
 

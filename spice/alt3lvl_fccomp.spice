@@ -96,7 +96,7 @@ XMe6  pass    hold    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * ----------------------------------------------------------------------------
 * PMOS pair, because the taps sit between 0.6 V and 0.85 V.
 XMft  ftail   pbias       VDD   VDD sky130_fd_pr__pfet_01v8 w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ twice the bias
-XMfh  fa      half_top    ftail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 40 um2 of gate for under 1 mV of offset; low threshold for headroom at ss_cold and 3.3 V
+XMfh  fa      half_top    ftail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 40 um2 of gate, 0.87 % of VBAT/2 at 3 sigma over mismatch with the mirror; low threshold for headroom at ss_cold and 3.3 V
 XMfq  fb      quarter_bat ftail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matches XMfh
 XMfma fa      fa          VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ mirror, 16 um2 for matching
 XMfmb fb      fa          VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ matches XMfma
