@@ -114,6 +114,29 @@ $(LOGIC)/alt3lvl_seq_reset.vvp: $(RESET_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
 flow:
 	flow/run.sh
 
+# ----------------------------------------------------------------------------
+# Sequencer mapped to kit cells, for the quiescent bench
+# ----------------------------------------------------------------------------
+# The product parameters, and those of the settled-start build
+# (SETTLED in rtl/alt3lvl_seq_cosim.sv) that the quiescent bench simulates.
+SEQMAP := $(BUILD)/seqmap
+YOSYS  ?= yosys
+
+.PHONY: seqmap
+
+seqmap: $(SEQMAP)/alt3lvl_seq.spice $(SEQMAP)/alt3lvl_seq_settled.spice
+
+$(SEQMAP)/alt3lvl_seq.spice: rtl/alt3lvl_seq.sv flow/seqmap.tcl flow/alt3lvl_seq.sdc | $(SEQMAP)
+	SEQ_ROOT=$(CURDIR) SEQMAP_OUT=$(CURDIR)/$@ SEQMAP_PARAMS="" \
+	  $(YOSYS) -q -l $(SEQMAP)/alt3lvl_seq.log -c flow/seqmap.tcl
+
+$(SEQMAP)/alt3lvl_seq_settled.spice: rtl/alt3lvl_seq.sv flow/seqmap.tcl flow/alt3lvl_seq.sdc | $(SEQMAP)
+	SEQ_ROOT=$(CURDIR) SEQMAP_OUT=$(CURDIR)/$@ SEQMAP_PARAMS="PRECHARGE_CYCLES=2 SOFT_PULSES=1" \
+	  $(YOSYS) -q -l $(SEQMAP)/alt3lvl_seq_settled.log -c flow/seqmap.tcl
+
+$(SEQMAP):
+	mkdir -p $@
+
 # Block benches at the crossings of the ranges, outside CI
 CROSSINGS := regcomp fccomp ontime turnoff sensor commutation vbatgood lvlshift
 

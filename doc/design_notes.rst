@@ -783,3 +783,74 @@ benches/crossings.toml at ff_hot_lowvdd, schematic). By hand, one leg
 dissipates about 4 nJ in the divider (2.6 mA for 1 us across 1.65 V), about
 1 uW at the 4.1 ms period. The quiescent run lasts 200 us and holds no
 refresh, so its figure leaves this out.
+
+46 The sequencer's power was in no figure
+=========================================
+
+The sequencer runs in d_cosim in every whole-converter bench and draws no
+current there, so the quiescent figure (0.99 uW at tt and 3.0 V) held none
+of the logic. `make seqmap` now maps rtl/alt3lvl_seq.sv to sky130_fd_sc_hd
+cells with Yosys (flow/seqmap.tcl), with the slang front end, dont_use list,
+adder map, tt Liberty, ABC script and tie cell of the OpenROAD flow, and
+writes one SPICE subcircuit of kit cells with their supply pins on VPWR and
+VGND. The flow's clock tree and repair buffers are not in it. The two
+mappings are listed in the table below.
+
+============== ====================================== ===== ===== =========
+Build          Parameters                             Cells Flops Area
+============== ====================================== ===== ===== =========
+product        PRECHARGE_CYCLES 500, SOFT_PULSES 64   534   76    5170 um2
+settled start  PRECHARGE_CYCLES 2, SOFT_PULSES 1      422   76    4323 um2
+============== ====================================== ===== ===== =========
+
+Both hold the same 76 flops: 58 in the two banks of the dual-edge state, 12
+in the refresh counter, and 6 event and strobe flops. The 112 cells that
+only the product mapping has decode the precharge and soft-start counts,
+whose register stays at zero in RUN.
+
+The quiescent bench is now a command bench (benches/quiescent.py). It runs
+the no-load converter as before, reads the levels at the sequencer's six
+inputs over the measuring window (REGLOW, SIGN, TONDONE and ZERO low,
+FCHIGH and VBAT-good high at tt), and runs the settled-start mapping alone
+at transistor level at the same corner (benches/quiescent_logic.sp). The
+clock of board.inc drives it through a kit buffer, reset is released at
+52 ns, and each output drives the kit buffer that it drives in the
+converter. The settled-start mapping has the parameters of the co-simulated
+benches and reaches RUN at 2.5 us without a pulse, since REGLOW is low at its
+first decision in soft start. The product mapping would reach RUN only after
+500 precharge cycles, at least 3 hours of analysis time. The logic's power
+is the sequencer's own rail plus the clock buffer's, less a twin buffer
+with no load (whose draw the converter run already holds), averaged over
+four periods in RUN from 2.75 us. The bench fails if any output leaves its
+idle level in that window.
+
+The first runs left the step to ngspice. With a 5 ns step limit the
+rising-edge bank changed at a falling edge, and the sequencer went back to
+PRECHARGE every 2 us. With a 100 ns limit it reached RUN, but no finer
+steps, and with chgtol=1e-16 the decision flag held over an edge. Single
+steps of 0.6 ns to 0.8 ns spanned the whole clock edge, so the flops'
+internal transfer was never resolved. A source with no load (Vmark) now
+puts a time point every 100 ps over the first 4 ns of each clock edge, and
+99 % of an edge's charge is drawn within 2.9 ns. The energy per period came
+within 0.6 % of runs with a time point every 50 ps over 5 ns and every 20 ps
+over 6 ns (decks run by hand in ngspice with the tt header, 6 us each).
+
+At tt and 3.0 V the bench gives 2.93 uW: 0.99 uW for the converter and
+1.95 uW for the sequencer (`signoff sim` quiescent on the sources of this
+branch, schematic cells and the kit's cell netlists), so the row (at most
+6 uW) is met. The four periods gave 1.90 uW to 2.02 uW. Of an idle period,
+0.31 pJ charges the clock net, each falling edge takes 0.92 pJ to 0.94 pJ
+and each rising edge 0.68 pJ to 0.77 pJ, and leakage is about 10 nW.
+
+Every other whole-converter bench keeps the sequencer in d_cosim and leaves
+its power out. At 1 mA the idle logic is 0.16 points of efficiency (91.83 %
+to 91.66 % at 2.5 V, 91.29 % to 91.13 % at 3.3 V, on the steady figures at
+tt of `signoff sim` on the sources of this branch), and more while it
+pulses.
+
+The mapped run shows a hazard that d_cosim cannot. At the edge that ends
+PRECHARGE, fc_strobe pulses to 1.8 V for 0.43 ns, because the output selects
+between pre_strobe, which rises at that edge, and the decision term by the
+mode, which changes at the same edge. VBAT-good and FCHIGH are read only at
+the end of a whole fccomp strobe, which evaluates fccomp again, so the pulse
+costs one fccomp start. It is not repaired.

@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------------
+# test_quiescent.py  known answers and bad input for quiescent.py
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import measure
+import quiescent
+
+SUPPLY = 1.8
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def idle_waves(periods=6, points_per_period=200):
+    """A mapped run idle in RUN from 0 s: reg_strobe high in the first half of each period."""
+    time = np.linspace(0, periods * 1e-6, periods * points_per_period + 1)
+    waves = {"time": time}
+    for name in quiescent.IDLE_LOW:
+        waves[f"v({name})"] = np.zeros_like(time)
+    for name in quiescent.IDLE_HIGH:
+        waves[f"v({name})"] = np.full_like(time, SUPPLY)
+    phase = (time % 1e-6) / 1e-6
+    waves["v(reg_strobe)"] = np.where((phase > 0.3) & (phase < 0.8), SUPPLY, 0.0)
+    for source, current in (("vlogic", -1.0e-6), ("vclkdrv", -0.2e-6), ("vclkref", -0.05e-6)):
+        waves[f"v({source})"] = np.full_like(time, SUPPLY)
+        waves[f"i({source})"] = np.full_like(time, current)
+    return waves
+
+
+def converter_waves(levels, length=100e-6):
+    time = np.linspace(0, length, 1001)
+    return {"time": time} | {node: np.full_like(time, SUPPLY * levels[name]) for name, node in quiescent.INPUTS.items()}
+
+
+LEVELS = {"reg_low": 0, "fc_high": 1, "vbat_good": 1, "il_pos": 0, "ton_done": 0, "zero": 0}
+
+
+# ----------------------------------------------------------------------------
+# Input levels
+# ----------------------------------------------------------------------------
+
+def test_input_levels_known_answer():
+    assert quiescent.input_levels(converter_waves(LEVELS), SUPPLY, 20e-6, 100e-6) == LEVELS
+
+
+def test_input_that_toggles_raises():
+    waves = converter_waves(LEVELS)
+    waves["v(xdut.reglow_b)"][700:710] = SUPPLY
+    with pytest.raises(quiescent.BenchError, match="reg_low"):
+        quiescent.input_levels(waves, SUPPLY, 20e-6, 100e-6)
+
+
+def test_input_toggle_before_the_window_is_ignored():
+    waves = converter_waves(LEVELS)
+    waves["v(xdut.reglow_b)"][10:20] = SUPPLY
+    assert quiescent.input_levels(waves, SUPPLY, 20e-6, 100e-6) == LEVELS
+
+
+def test_missing_input_raises():
+    waves = converter_waves(LEVELS)
+    del waves["v(xdut.zero_b)"]
+    with pytest.raises(measure.WaveformError):
+        quiescent.input_levels(waves, SUPPLY, 20e-6, 100e-6)
+
+
+def test_window_outside_the_run_raises():
+    with pytest.raises(quiescent.BenchError):
+        quiescent.input_levels(converter_waves(LEVELS), SUPPLY, 20e-6, 300e-6)
+
+
+# ----------------------------------------------------------------------------
+# Logic power
+# ----------------------------------------------------------------------------
+
+def test_period_powers_known_answer():
+    powers = quiescent.period_powers(idle_waves(), 0.25e-6, 4)
+    assert powers == pytest.approx([SUPPLY * (1.0 + 0.2 - 0.05) * 1e-6] * 4, rel=1e-9)
+
+
+def test_period_powers_follow_a_step():
+    waves = idle_waves()
+    waves["i(vlogic)"] = np.where(waves["time"] > 2.25e-6, -2e-6, -1e-6)
+    powers = quiescent.period_powers(waves, 0.25e-6, 4)
+    assert powers[0] == pytest.approx(SUPPLY * 1.15e-6, rel=1e-3)
+    assert powers[3] == pytest.approx(SUPPLY * 2.15e-6, rel=1e-3)
+
+
+def test_period_powers_need_the_whole_window():
+    with pytest.raises(quiescent.BenchError):
+        quiescent.period_powers(idle_waves(periods=3), 0.25e-6, 4)
+
+
+def test_period_powers_need_every_supply():
+    waves = idle_waves()
+    del waves["i(vclkref)"]
+    with pytest.raises(measure.WaveformError):
+        quiescent.period_powers(waves, 0.25e-6, 4)
+
+
+def test_idle_run_passes():
+    quiescent.check_idle(idle_waves(), SUPPLY, 0.25e-6, 4)
+
+
+def test_pulse_in_the_window_raises():
+    waves = idle_waves()
+    waves["v(ton_start)"][400:450] = SUPPLY
+    with pytest.raises(quiescent.BenchError, match="ton_start"):
+        quiescent.check_idle(waves, SUPPLY, 0.25e-6, 4)
+
+
+def test_stalled_decisions_raise():
+    waves = idle_waves()
+    waves["v(reg_strobe)"][:] = 0.0
+    with pytest.raises(quiescent.BenchError, match="reg_strobe"):
+        quiescent.check_idle(waves, SUPPLY, 0.25e-6, 4)
+
+
+def test_precharge_in_the_window_raises():
+    waves = idle_waves()
+    waves["v(pre_up)"][:] = SUPPLY
+    with pytest.raises(quiescent.BenchError, match="pre_up"):
+        quiescent.check_idle(waves, SUPPLY, 0.25e-6, 4)
+
+
+def test_run_start_of_the_settled_build():
+    assert quiescent.run_start(2) == pytest.approx(2.75e-6)
+    assert quiescent.run_start(500) == pytest.approx(500.75e-6)
+
+
+def test_time_marks_cover_each_edge():
+    text = quiescent.time_marks(1.2e-6).replace("\n+ ", " ")
+    values = [float(word) for word in text.split()]
+    marks = values[0::2]
+    assert all(value == 0 for value in values[1::2])
+    assert marks == sorted(marks)
+    assert marks[-1] == pytest.approx(1.2e-6)
+    for edge in (0.5e-6, 1.0e-6):
+        inside = [mark for mark in marks if edge <= mark <= edge + quiescent.MARK_SPAN * (1 + 1e-9)]
+        assert len(inside) == round(quiescent.MARK_SPAN / quiescent.MARK_STEP) + 1
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+MAPPED = """* test mapping
+.SUBCKT alt3lvl_seq clk rst_n VPWR VGND
+X0 VGND VGND VPWR VPWR 1 _NC0 sky130_fd_sc_hd__conb_1
+X1 clk 1 VGND VGND VPWR VPWR 2 sky130_fd_sc_hd__nand2_1
+.ENDS alt3lvl_seq
+"""
+
+
+def test_mapped_cells_known_answer(tmp_path):
+    path = tmp_path / "seq.spice"
+    path.write_text(MAPPED)
+    assert quiescent.mapped_cells(path) == {"sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__nand2_1"}
+
+
+def test_missing_mapping_names_make_seqmap(tmp_path):
+    with pytest.raises(quiescent.BenchError, match="make seqmap"):
+        quiescent.mapped_cells(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("text", [
+    MAPPED.replace(".SUBCKT alt3lvl_seq", ".SUBCKT other"),
+    MAPPED.replace(".ENDS alt3lvl_seq\n", ""),
+    MAPPED.replace("X1 clk 1", "X1 clk 0"),
+    MAPPED.replace("sky130_fd_sc_hd__nand2_1", "nand2"),
+    ".SUBCKT alt3lvl_seq clk VPWR VGND\n.ENDS alt3lvl_seq\n",
+])
+def test_garbled_mapping_raises(tmp_path, text):
+    path = tmp_path / "seq.spice"
+    path.write_text(text)
+    with pytest.raises(quiescent.BenchError):
+        quiescent.mapped_cells(path)
+
+
+def test_cells_missing_from_the_netlist_are_named(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    with pytest.raises(quiescent.BenchError, match="sky130_fd_sc_hd__nand2_1"):
+        quiescent.check_cells({"sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__nand2_1"}, netlist)
+    quiescent.check_cells({"sky130_fd_sc_hd__conb_1"}, netlist)
+
+
+def test_unfilled_field_raises(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nV1 a 0 {@level@ * vdd}\n.end\n")
+    with pytest.raises(quiescent.BenchError):
+        quiescent.deck_text(deck, "header.spice", ["cells.spice"])
+    text = quiescent.deck_text(deck, "header.spice", ["cells.spice"], {"level": "1"})
+    assert text.split("\n")[:3] == ["title", '.include "header.spice"', '.include "cells.spice"']
+
+
+def test_logic_power_needs_every_level(tmp_path):
+    with pytest.raises(quiescent.BenchError, match="input levels"):
+        quiescent.logic_power(tmp_path, "header.spice", "cells.spice", {"reg_low": 0})
+
+
+def test_command_fails_without_its_corner(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert quiescent.main() == 1
+    assert "=" not in capsys.readouterr().out

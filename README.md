@@ -35,7 +35,9 @@ switches. The 1.8 V switches therefore never block more than VBAT/2.
 
 Every sequencer output passes a dac_bridge and a kit buffer
 (sky130_fd_sc_hd__buf_2, transistor level) before it reaches a block, and every
-block output passes a kit buffer before its adc_bridge.
+block output passes a kit buffer before its adc_bridge. For the quiescent
+figure the sequencer is also mapped to sky130_fd_sc_hd cells (`make seqmap`)
+and simulated alone at transistor level.
 
 ## 2 Results
 
@@ -43,8 +45,10 @@ The figures below come from the `signoff run signoff/alt3lvl.toml` of a
 `.ci/run` in a clean clone of commit 22c015a (empty HOME, eight cores), made
 in ngspice on the schematic of every cell, with the SystemVerilog sequencer
 co-simulated through d_cosim. The CI log prints the full table. The
-sequencer draws no current in d_cosim, so the efficiency and quiescent
-figures leave out the logic.
+sequencer draws no current in d_cosim, so the efficiency figures leave out
+the logic. The quiescent row is the exception: its bench now adds the
+mapped sequencer, and its figure comes from a later run named below the
+table.
 
 | Row | Corner, VBAT | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -62,7 +66,7 @@ figures leave out the logic.
 | vout_step | all corners | 0.78 % to 2.49 % | at most 3 % | met |
 | vfly_step | all corners | 1.10 % to 3.38 % | at most 5 % | met |
 | vsw_step | all corners | 2.07 V to 2.51 V (XMR24) | at most 1.98 V | missed |
-| quiescent | tt, 3.0 V | 0.99 uW, logic left out | at most 6 uW | met |
+| quiescent | tt, 3.0 V | 2.93 uW (0.99 uW converter, 1.95 uW sequencer) | at most 6 uW | met |
 | sensor_sign | all corners | 0.47 mA to 0.55 mA | at most 5 mA | met |
 | sensor_sign_mismatch | tt, 30 samples | 0.08 mA to 4.27 mA | at most 5 mA | met |
 | model_eff_20ua, model_agreement | all corners | no figure, the model's pulse deck fails | at least 65 %, within 3 points | pending |
@@ -78,6 +82,25 @@ figures leave out the logic.
 | damper_overlap | all corners | 0.19 ns to 0.37 ns | at most 0.5 ns | met (own row) |
 | turnoff_lx_low, turnoff_lx_high | all corners | -0.032 V to 1.29 V | -0.09 V to 1.3 V | met (own rows) |
 | vbatgood_low | all corners, 2.5/3.3 V | 2.416 V to 2.440 V | at least 2.3 V | met (own row) |
+
+The quiescent bench is a command bench (benches/quiescent.py). It runs the
+no-load converter for 200 us as before, reads the levels at the sequencer's
+inputs over its measuring window, and then runs the sequencer mapped to kit
+cells alone at transistor level at the same corner, with those input levels,
+the clock of the converter bench through a kit buffer, and the settled-start
+parameters of the co-simulated build (design note 46). It prints the sum as
+power_uw, and the two parts as analog_uw and logic_uw. The figure in the
+table comes from `signoff sim` quiescent at tt and 3.0 V on the sources of
+this branch (schematic cells, mapped sequencer from the kit's cell
+netlists). The mapped sequencer drew 1.90 uW to 2.02 uW in each of the four
+periods idle in RUN.
+
+Every other whole-converter bench keeps the sequencer in d_cosim and leaves
+its power out. At 1 mA the idle logic's 1.95 uW is 0.16 points of
+efficiency: 91.83 % would become 91.66 % at 2.5 V and 91.29 % would become
+91.13 % at 3.3 V (steady at tt, `signoff sim` on the sources of this branch,
+schematic). While it pulses the logic switches more than idle, so this is a
+lower bound.
 
 The stress rows now count every 1.8 V transistor of the power stage and
 every other one with a terminal on LX, TOP or BOT (107 devices, design note
@@ -144,12 +167,17 @@ the stress figures and carry the kill cell and the double-tail regcomp, and
 took about 1.5 times the analysis time of the CI run on fbe6ad0. Eighteen
 runs exceed their budget (open item cpu_budget).
 
+The quiescent bench now adds the run of the mapped sequencer, 6.75 us of
+the sequencer alone, which took 153 s of analysis time at tt beside 242 s
+for the converter run (`signoff sim` on the sources of this branch), so the
+bench spends about 400 s, over its budget.
+
 ## 3 Use
 
 The tools below must be installed: ngspice 45 with XSPICE and d_cosim, Icarus
 Verilog 13, Python 3 with numpy, pytest and KLayout's Python module
 (klayout, for `make gds`), Magic and netgen (used by signoff for LVS),
-OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME (for `make flow`), the
+OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME (for `make flow` and `make seqmap`), the
 sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending. The model needs numpy alone; its
@@ -173,7 +201,10 @@ python3 -m pip install numpy pytest && make test
 ```
 
 `make flow` runs the stock OpenROAD flow on the sequencer (sky130hd, 1 MHz,
-slow and fast corners with a 5 % derate, in build/flow) and `make model`
+slow and fast corners with a 5 % derate, in build/flow). `make seqmap` maps
+the sequencer to kit cells with the flow's Yosys settings (flow/seqmap.tcl)
+and writes SPICE netlists of the product and the settled-start parameters to
+build/seqmap, which the quiescent bench needs. `make model`
 runs the model's command bench at the four corners. `make saves` writes the
 save lists of the stress figures (benches/stress_*.inc), which the tests
 compare with the netlists.
@@ -207,7 +238,7 @@ layouts (`make gds`), runs the tests and
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, the waveform measurement (measure.py) and the device list of the stress figures (devices.py) |
 | model/ | the Python model of the converter and the decks of its command bench |
-| flow/ | the OpenROAD flow script, its configuration and SDC |
+| flow/ | the OpenROAD flow script, its configuration and SDC, and the Yosys mapping of the sequencer to kit cells for SPICE |
 | signoff/ | the sign-off configurations (the converter and each drawn cell), the locked limits and the list of open items |
 | tests/ | pytest tests, the sequencer testbench in tests/rtl, test inputs in tests/cases, and the planted faults in tests/faults (design review, section 6) |
 | doc/ | design review, design notes and layout pictures |
