@@ -41,7 +41,7 @@ and simulated alone at transistor level.
 
 ## 2 Results
 
-The figures below come from the `signoff run signoff/alt3lvl.toml` of a
+The datasheet (doc/datasheet.rst) gives every row with its source. The figures below come from the `signoff run signoff/alt3lvl.toml` of a
 `.ci/run` in a clean clone of commit 22c015a (empty HOME, eight cores), made
 in ngspice on the schematic of every cell, with the SystemVerilog sequencer
 co-simulated through d_cosim. The CI log prints the full table. The
