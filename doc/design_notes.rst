@@ -910,3 +910,10 @@ between pre_strobe, which rises at that edge, and the decision term by the
 mode, which changes at the same edge. VBAT-good and FCHIGH are read only at
 the end of a whole fccomp strobe, which evaluates fccomp again, so the pulse
 costs one fccomp start. It is not repaired.
+
+The CI run on commit 46e7483 gave 1.35 mV and 2.42 mV at ss_hot and 2.5 V
+and 3.3 V. There the lowest VOUT of successive 10 us windows of the 2 mA
+phase alternates between about 991 mV and 994 mV with the phase of the
+pulses, with no trend from 40 us on, so the output has settled and the row
+reads the phase of the last two windows. loadstep_drift stays in
+signoff/pending with that figure.
