@@ -95,14 +95,22 @@ $(LOGIC):
 # ----------------------------------------------------------------------------
 CHECK_TB := tests/rtl/alt3lvl_seq_check_tb.sv
 RESET_TB := tests/rtl/alt3lvl_seq_reset_tb.sv
+IDLE_TB  := tests/rtl/alt3lvl_seq_idle_tb.sv
 
-.PHONY: logic-bench logic-reset flow
+.PHONY: logic-bench logic-reset logic-idle flow
 
 logic-bench: $(LOGIC)/alt3lvl_seq_check.vvp
 	$(VVP) -n $<
 
 logic-reset: $(LOGIC)/alt3lvl_seq_reset.vvp
 	$(VVP) -n $<
+
+# Idle balance around a behavioural flying capacitor with leakage drift
+logic-idle: $(LOGIC)/alt3lvl_seq_idle.vvp
+	$(VVP) -n $<
+
+$(LOGIC)/alt3lvl_seq_idle.vvp: $(IDLE_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
+	$(IVERILOG) -g2012 -o $@ $(IDLE_TB) rtl/alt3lvl_seq.sv
 
 $(LOGIC)/alt3lvl_seq_check.vvp: $(CHECK_TB) rtl/alt3lvl_seq.sv | $(LOGIC)
 	$(IVERILOG) -g2012 -o $@ $(CHECK_TB) rtl/alt3lvl_seq.sv

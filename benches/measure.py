@@ -540,8 +540,6 @@ def quiescent(waves, options):
             "pulses": float(len(rising_crossings(time, vector(waves, "v(xdut.tonstart)"), 0.9)))}
 
 
-REFRESH_PERIOD_MS = 4.096     # longest refresh period of the product build, 4096 cycles of 1 MHz
-REFRESH_HALVINGS  = 6         # down to 64 cycles
 QUIET_LEVEL_PCT   = 0.3       # VFLY errors inside this band may read either way
 
 
@@ -552,10 +550,7 @@ def idle(waves, options):
     low, so the PRECHARGE at reset, which raises both, is no leg. A leg is
     wrong when it moves VFLY further from VBAT/2 from outside QUIET_LEVEL_PCT.
     The drift is the steepest slope of the VFLY error in a window from 1 us
-    after a leg to 1 us before the next, with no pulse inside. The product
-    halves its refresh period while the drift outruns one leg, so hold_pct is
-    the largest step plus the drift over the longest period in which the
-    drift stays within that step (the shortest one if none does).
+    after a leg to 1 us before the next, with no pulse inside.
     """
     time = vector(waves, "time")
     half_vdd = vector(waves, "v(vdd)") / 2
@@ -596,15 +591,36 @@ def idle(waves, options):
     if not slopes:
         raise WaveformError("no quiet window between two refresh legs")
 
-    drift, step = max(slopes), max(steps)
-    period = REFRESH_PERIOD_MS
-    for _ in range(REFRESH_HALVINGS):
-        if drift * period <= step:
-            break
-        period /= 2
-    return {"legs": float(len(legs)), "wrong_legs": float(wrong), "step_pct": step,
-            "drift_pct_ms": drift, "hold_pct": step + drift * period,
-            "vfly_err_pct": abs(error[-1])}
+    return {"legs": float(len(legs)), "wrong_legs": float(wrong), "step_pct": max(steps),
+            "drift_pct_ms": max(slopes), "vfly_err_pct": abs(error[-1])}
+
+
+def noload(waves, options):
+    """Largest VFLY and VOUT errors of a no-load run, and its refresh legs and pulses.
+
+    The errors are taken over the run from --start on. A leg is a rise of
+    one refresh command while the other is low, as in idle.
+    """
+    time = vector(waves, "time")
+    if options.start >= time[-1]:
+        raise WaveformError(f"the window start {options.start:.3g} s is not inside the run")
+    half_vdd = vector(waves, "v(vdd)") / 2
+    error = (flying_voltage(waves) / (vector(waves, "v(vbat)") / 2) - 1.0) * 100.0
+    output = (vector(waves, "v(vout)") / options.vout - 1.0) * 100.0
+    window = time >= options.start
+    up = vector(waves, "v(xdut.preu)") - half_vdd
+    down = vector(waves, "v(xdut.pred)") - half_vdd
+    legs = 0
+    for command, other in ((up, down), (down, up)):
+        for rise in rising_crossings(time, command, 0.0):
+            if rise >= options.start and value_at(time, other, rise + 10e-9) <= 0.0:
+                legs += 1
+    pulses = rising_crossings(time, vector(waves, "v(xdut.tonstart)") - half_vdd, 0.0)
+    return {"vfly_err_max_pct": float(np.max(np.abs(error[window]))),
+            "vfly_err_end_pct": float(abs(error[-1])),
+            "vout_err_max_pct": float(np.max(np.abs(output[window]))),
+            "legs": float(legs),
+            "pulses": float(np.count_nonzero(pulses >= options.start))}
 
 
 def sensor(waves, options):
@@ -666,7 +682,8 @@ def commutation(waves, options):
 
 
 BENCHES = {"steady": steady, "commutation": commutation, "loadstep": loadstep, "startup": startup, "precharge": precharge,
-           "quiescent": quiescent, "idle": idle, "sensor": sensor, "vbatgood": vbatgood}
+           "quiescent": quiescent, "idle": idle, "noload": noload, "sensor": sensor,
+           "vbatgood": vbatgood}
 
 
 def main(argv=None):
@@ -698,6 +715,7 @@ def main(argv=None):
               "quiescent": ["cout", "cfly", "coil", "period", "start"],
               "commutation": ["cases", "start", "stage", "deck"],
               "idle": [],
+              "noload": ["start", "vout"],
               "sensor": ["start", "stop"],
               "vbatgood": ["start", "period"]}[options.bench]
     missing = [name for name in needed if getattr(options, name) is None]

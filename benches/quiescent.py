@@ -36,6 +36,10 @@ COSIM = ROOT / "build" / "cosim" / "alt3lvl_seq_settled.vvp"
 INPUTS = {"reg_low": "v(xdut.reglow_b)", "fc_high": "v(xdut.fchigh_b)", "vbat_good": "v(xdut.vbgood_b)",
           "il_pos": "v(xdut.sign_b)", "ton_done": "v(xdut.tondone_b)", "zero": "v(xdut.zero_b)"}
 
+# fccomp's output moves at each idle check, 32 cycles apart, so its level is
+# taken at the start of the window. The mapped run ends before its first check.
+CHECKED_INPUTS = ["fc_high"]
+
 # Clock of board.inc: rising edges at 0.5 us + k us, falling at 1.0 us + k us
 CLOCK_FIRST_RISE = 0.5e-6
 
@@ -116,7 +120,7 @@ def input_levels(waves, supply, start, stop):
     for name, node in INPUTS.items():
         wave = measure.within(time, measure.vector(waves, node), start, stop)
         high = wave > supply / 2
-        if high.any() and not high.all():
+        if name not in CHECKED_INPUTS and high.any() and not high.all():
             raise BenchError(f"{name} ({node}) crosses {supply / 2:g} V between {start:.3g} s and {stop:.3g} s, "
                              "so the converter is not idle there")
         levels[name] = int(high[0])

@@ -917,3 +917,47 @@ phase alternates between about 991 mV and 994 mV with the phase of the
 pulses, with no trend from 40 us on, so the output has settled and the row
 reads the phase of the last two windows. loadstep_drift stays in
 signoff/pending with that figure.
+
+49 The idle refresh came too late for M0's off current
+======================================================
+
+The refresh of note 45 first ran 4096 cycles after reset and halved its
+period only after two legs the same way, down to 64 cycles. At ff, 70 C and
+3.3 V, M0's off current (4800 um of pfet_01v8) fills TOP with about 46 uA
+more than M1 takes out, which moves VFLY by about 29 %/ms of VBAT/2. With
+the shipped counts VFLY rose from the soft-start pulse on, with no leg and
+no strobe, and reached 9.98 % at 400 us (`signoff sim` noload at ff_cold,
+70 C and 3.3 V on the sources before this fix, schematic). The idle bench
+had missed it, because it runs a build that refreshes every 16 cycles, and
+its hold figure was a sum of one leg and the drift over the period, taken at
+2.5 V.
+
+The sequencer now strobes fccomp after 32 cycles without a strobe, which
+costs one sampling of the dividers, and turns on a leg only when the
+reading needs one: on the side that the last seen drift moves VFLY away
+from, or after 4096 cycles without a leg or a pulse. A drift is seen when a
+reading changes with no leg or pulse since the previous one, and is kept
+for 4096 cycles. A pulse counts as a push toward VBAT/2. After reset the
+drift is taken as rising. At the fast hot corner the legs then come only
+down, each when VFLY crosses VBAT/2, and VFLY stays within one leg (1.9 %)
+below and one check's drift (0.9 %) above. The new noload bench runs the
+settled build, whose refresh counts are the product's, for 400 us at no
+load from reset. It gave 2.26 % at ff, 70 C and 3.3 V and 1.68 % at 2.5 V
+(row noload_vfly_hot), and 2.13 % at tt, 3.36 % at ss_cold, 3.31 % at
+ss_hot and 1.36 % at ff_cold, all at 3.3 V (row idle_hold, which now reads
+this bench), each run checked event by event. The worst figure at every
+corner is the step of the soft-start pulse, before the first check. The
+drift was rising at every corner but ss_cold (-0.07 %/ms).
+
+A falling drift is caught only by the quiet timer until it has been seen,
+so the refresh holds VFLY against about 0.2 %/ms of falling drift from
+reset. make logic-idle runs the sequencer around a behavioural flying
+capacitor with drifts of -0.5 %/ms to 40 %/ms, fccomp offsets of +-0.87 %
+and legs of 1.3 % and 1.83 %. The cases it misses are listed in
+tests/cases/idle_known_misses.txt: a falling drift of 0.5 %/ms, and 40 %/ms,
+which outruns a leg per check.
+
+At no load the output still rises while VFLY is held. At ff, 70 C and 3.3 V
+VOUT rose by about 8 mV/ms in the noload run, from leakage into LX and VOUT
+that no pulse or load takes back. The run ends at 1.0106 V, and a longer
+idle period is not simulated (open item noload_vout).

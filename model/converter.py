@@ -30,6 +30,8 @@ class ParameterError(Exception):
 
 BENCH_KEYS = ["coil_h", "coil_ohm", "cfly_f", "cfly_esr_ohm", "cout_f", "cout_esr_ohm", "period_s", "vout_v", "vref_v"]
 
+IDLE_CHECK_CYCLES = 32    # CHECK_CYCLES of rtl/alt3lvl_seq.sv
+
 COMMON_KEYS = ["regcomp_energy_j", "boundary_energy_j", "regcomp_offset_v", "vref_kick_v", "fccomp_offset_pct",
                "sequencer_power_w"]
 
@@ -212,6 +214,11 @@ def operating_point(parameters, vbat, load_a):
     rate_max = 1 / ((2 + extra) * half)
     decisions = (1 - rate * extra * half) / (2 * half)
 
+    # Pulses further apart than an idle check leave one fccomp strobe per
+    # check between them. The checks' legs are left out.
+    check = (IDLE_CHECK_CYCLES + 0.5) * bench["period_s"]
+    checks = rate * math.floor(1 / (rate * check)) if rate * check < 1 else 0.0
+
     quiescent = (entry["stage_idle_w"] + entry["sensor_idle_w"] + entry["ontime_idle_w"] + entry["fccomp_idle_w"]
                  + common["sequencer_power_w"])
     losses = {
@@ -220,6 +227,7 @@ def operating_point(parameters, vbat, load_a):
         "stage": rate * mean("stage_j"),
         "pulse_control": rate * mean("control_j"),
         "decisions": max(decisions, 0.0) * (common["regcomp_energy_j"] + common["boundary_energy_j"]),
+        "idle_checks": checks * entry["fccomp_energy_j"],
         "quiescent": quiescent,
     }
     output = bench["vout_v"] * load_a

@@ -8,8 +8,9 @@ module alt3lvl_seq #(
     parameter int PRECHARGE_CYCLES = 500,
     parameter int SOFT_PULSES      = 64,
     parameter int ZERO_EDGES       = 6,
+    parameter int CHECK_CYCLES     = 32,
     parameter int REFRESH_CYCLES   = 4096,
-    parameter int REFRESH_STEPS    = 6
+    parameter int DRIFT_CYCLES     = 4096
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -62,11 +63,17 @@ module alt3lvl_seq #(
     logic       timeout;
     refresh_t   refresh;
     logic       leg_up;
-    logic [2:0] refresh_shift;
+    logic       fc_last;
+    logic       pushed;
+    logic       drift_up;
+    logic       drift_mark;
+    logic       push_mark;
   } state_t;
 
+  // After reset the drift is taken as rising, because M0's off current into
+  // TOP is the one leakage that can outrun a leg.
   localparam state_t RESET_STATE = {PRECHARGE, 10'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0,
-                                    REFRESH_NONE, 1'b0, 3'd0};
+                                    REFRESH_NONE, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
 
   state_t state, state_rise, state_fall;
   logic   ton_seen, pos_seen, zero_seen, sign_fell, reg_rose;
@@ -115,17 +122,23 @@ module alt3lvl_seq #(
   assign reg_high = reg_low || reg_rose;
 
   // ----------------------------------------------------------------------------
-  // Idle balance timer
+  // Idle balance timers
   // ----------------------------------------------------------------------------
   // At no load fccomp is strobed only by a decision with VOUT low, so nothing
-  // would hold VFLY against leakage. A count of clock cycles without an fccomp
-  // strobe asks for a refresh. It counts on the rising edge only, to keep its
-  // flops out of the dual-edge register. The period is REFRESH_CYCLES halved
-  // refresh_shift times, so leakage that outruns one leg per period (about
-  // 16 %/ms at ff and 70 C) shortens it, and a quiet capacitor lengthens it.
+  // would hold VFLY against leakage. After CHECK_CYCLES without an fccomp
+  // strobe, an idle check strobes it once and may turn on one precharge leg.
+  // A leg follows a reading on the side that the last seen drift moves VFLY
+  // away from, or any reading after REFRESH_CYCLES without a leg or a pulse.
+  // A drift is seen when a reading changes with no leg or pulse since the
+  // last one, and is forgotten DRIFT_CYCLES later. The timers count on the
+  // rising edge only, to keep their flops out of the dual-edge register, and
+  // restart on a toggle of the state's marks, which either edge can flip.
 
-  logic [$clog2(REFRESH_CYCLES)-1:0] idle_cycles;
-  logic                              strobed_fall;
+  logic [$clog2(CHECK_CYCLES)-1:0]   idle_cycles;
+  logic [$clog2(REFRESH_CYCLES)-1:0] quiet_cycles;
+  logic [$clog2(DRIFT_CYCLES)-1:0]   drift_cycles;
+  logic                              strobed_fall, push_seen, drift_seen;
+  logic                              quiet_due, drift_known;
 
   // A strobe that ends at a falling edge is caught there.
   always_ff @(negedge clk or negedge rst_n)
@@ -137,7 +150,29 @@ module alt3lvl_seq #(
     else if (state.mode == PRECHARGE || fc_strobe || strobed_fall || state.refresh != REFRESH_NONE) idle_cycles <= '0;
     else if (!refresh_due) idle_cycles <= idle_cycles + 1'b1;
 
-  assign refresh_due = idle_cycles == (REFRESH_CYCLES >> state.refresh_shift) - 1;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      quiet_cycles <= '0;
+      push_seen    <= 1'b0;
+    end else begin
+      push_seen <= state.push_mark;
+      if (state.mode == PRECHARGE || state.push_mark != push_seen) quiet_cycles <= '0;
+      else if (!quiet_due) quiet_cycles <= quiet_cycles + 1'b1;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      drift_cycles <= '0;
+      drift_seen   <= 1'b0;
+    end else begin
+      drift_seen <= state.drift_mark;
+      if (state.mode == PRECHARGE || state.drift_mark != drift_seen) drift_cycles <= '0;
+      else if (drift_known) drift_cycles <= drift_cycles + 1'b1;
+    end
+
+  assign refresh_due = idle_cycles == CHECK_CYCLES - 1;
+  assign quiet_due   = quiet_cycles == REFRESH_CYCLES - 1;
+  assign drift_known = drift_cycles != DRIFT_CYCLES - 1;
 
   // ----------------------------------------------------------------------------
   // Decisions at both clock edges
@@ -145,12 +180,15 @@ module alt3lvl_seq #(
 
   function automatic state_t next_state(state_t now, logic rising);
     state_t next = now;
+    logic   crossed, leg;
 
     next.timeout = 1'b0;
     if (now.mode == PRECHARGE) begin
       next.pulse      = 1'b0;
       next.decided    = 1'b0;
       next.refresh    = REFRESH_NONE;
+      next.pushed     = 1'b1;
+      next.drift_up   = 1'b1;
       next.pre_strobe = rising;
       // A single low reading holds the count, a second one within the count
       // clears it. Readings are tested for a good level, so an unknown one
@@ -188,18 +226,24 @@ module alt3lvl_seq #(
       end
     end
 
-    // Idle refresh: one fccomp strobe, then the precharge leg that moves VFLY
-    // toward VBAT/2 for one clock period. It starts only where a decision would
+    // Idle check: one fccomp strobe, then at most one precharge leg toward
+    // VBAT/2 for one clock period. It starts only where a decision would
     // start, so no pulse or decision is running.
     case (now.refresh)
-      // Two legs the same way in a row mean the drift outran one leg, so the
-      // period halves; alternating legs mean it did not, so it doubles.
       REFRESH_STROBE: begin
-        next.refresh = REFRESH_LEG;
-        next.leg_up  = !fc_high;
-        if (next.leg_up == now.leg_up) begin
-          if (now.refresh_shift < REFRESH_STEPS) next.refresh_shift = now.refresh_shift + 3'd1;
-        end else if (now.refresh_shift > 3'd0) next.refresh_shift = now.refresh_shift - 3'd1;
+        crossed = !now.pushed && fc_high != now.fc_last;
+        if (crossed) begin
+          next.drift_up   = fc_high;
+          next.drift_mark = !now.drift_mark;
+        end
+        leg          = quiet_due || ((crossed || drift_known) && next.drift_up == fc_high);
+        next.fc_last = fc_high;
+        next.pushed  = leg;
+        if (leg) begin
+          next.refresh   = REFRESH_LEG;
+          next.leg_up    = !fc_high;
+          next.push_mark = !now.push_mark;
+        end else next.refresh = REFRESH_NONE;
         return next;
       end
       REFRESH_LEG: begin
@@ -253,6 +297,11 @@ module alt3lvl_seq #(
         next.ton_cut    = 1'b0;
         next.zero_edges = '0;
         next.half_s2    = fc_high ^ next.sign;
+
+        // A pulse moves VFLY toward VBAT/2 as a leg does.
+        next.fc_last   = fc_high;
+        next.pushed    = 1'b1;
+        next.push_mark = !now.push_mark;
 
         // Soft start also ends after a fixed number of pulses, because a load
         // present at start-up can hold VOUT under VREF at the halved on-time.

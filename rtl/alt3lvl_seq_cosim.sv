@@ -26,20 +26,23 @@ module alt3lvl_seq_cosim (
 `endif
 
 `ifdef REFRESH_SHORT
-  // The idle balance bench asks for a refresh every 16 cycles at most, so
-  // that a run of 120 us holds several.
+  // The idle balance bench gives every check a leg, every 16 cycles, so that
+  // a run of 120 us holds several.
+  localparam int CHECK_CYCLES   = 16;
   localparam int REFRESH_CYCLES = 16;
-  localparam int REFRESH_STEPS  = 2;
+  localparam int DRIFT_CYCLES   = 16;
 `else
+  localparam int CHECK_CYCLES   = 32;
   localparam int REFRESH_CYCLES = 4096;
-  localparam int REFRESH_STEPS  = 6;
+  localparam int DRIFT_CYCLES   = 4096;
 `endif
 
   alt3lvl_seq #(
       .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
       .SOFT_PULSES     (SOFT_PULSES),
+      .CHECK_CYCLES    (CHECK_CYCLES),
       .REFRESH_CYCLES  (REFRESH_CYCLES),
-      .REFRESH_STEPS   (REFRESH_STEPS)
+      .DRIFT_CYCLES    (DRIFT_CYCLES)
   ) sequencer (
       .clk         (in_bits[7]),
       .rst_n       (in_bits[6]),

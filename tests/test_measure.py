@@ -718,9 +718,7 @@ def test_idle_known_answer(tmp_path, capsys):
     assert figures["wrong_legs"] == 0
     assert figures["step_pct"] == pytest.approx(step, abs=1e-4)
     assert figures["drift_pct_ms"] == pytest.approx(IDLE_DRIFT, rel=1e-3)
-
-    # 0.5 %/ms over 4.096 ms outruns one step, over 2.048 ms it does not
-    assert figures["hold_pct"] == pytest.approx(step + IDLE_DRIFT * 2.048, abs=1e-3)
+    assert "hold_pct" not in figures
     assert figures["vfly_err_pct"] == pytest.approx(abs(-1.0 + IDLE_STEP + IDLE_DRIFT * 0.12), abs=1e-3)
 
 
@@ -959,3 +957,51 @@ def test_plot_figure_must_be_printed_once(tmp_path):
         plots.post_figure(tmp_path, "eff_pct")
     (tmp_path / "post.log").write_text("eff_pct = 90.5\n")
     assert plots.post_figure(tmp_path, "eff_pct") == 90.5
+
+
+# ----------------------------------------------------------------------------
+# No-load bench
+# ----------------------------------------------------------------------------
+
+def noload_command(path, start=5e-6):
+    return ["noload", str(path), "--start", str(start), "--vout", "1.0"]
+
+
+def noload_waves(peak_at, peak, vout_peak=1.012):
+    """VFLY 1 % over VBAT/2 with one excursion to PEAK % at PEAK_AT, and VOUT rising to VOUT_PEAK."""
+    waves = idle_waves([(17e-6, -1), (34e-6, -1)], drift=0.0, start=1.0)
+    time = waves["time"]
+    error = np.where(np.abs(time - peak_at) < 0.5e-6, peak, 1.0)
+    waves["v(top)"] = 1.65 * (1 + error / 100)
+    waves["v(vout)"] = 1.0 + (vout_peak - 1.0) * time / time[-1]
+    return waves
+
+
+@pytest.mark.parametrize("peak_at, peak", [(60e-6, 6.5), (100e-6, -7.0)])
+def test_noload_known_answer(tmp_path, capsys, peak_at, peak):
+    path = write_binary(tmp_path / "noload.raw", noload_waves(peak_at, peak))
+    assert measure.main(noload_command(path)) == 0
+    figures = printed(capsys)
+    assert figures["vfly_err_max_pct"] == pytest.approx(abs(peak), abs=1e-6)
+    assert figures["vfly_err_end_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["vout_err_max_pct"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["legs"] == 2
+    assert figures["pulses"] == 0
+
+
+def test_noload_leaves_out_the_start(tmp_path, capsys):
+    path = write_binary(tmp_path / "noload.raw", noload_waves(2e-6, 9.0))
+    assert measure.main(noload_command(path)) == 0
+    assert printed(capsys)["vfly_err_max_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_noload_start_after_the_run_fails(tmp_path, capsys):
+    path = write_binary(tmp_path / "noload.raw", noload_waves(60e-6, 6.5))
+    assert measure.main(noload_command(path, start=1e-3)) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_noload_needs_its_options(tmp_path):
+    path = write_binary(tmp_path / "noload.raw", noload_waves(60e-6, 6.5))
+    with pytest.raises(SystemExit):
+        measure.main(["noload", str(path)])

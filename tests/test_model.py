@@ -46,6 +46,19 @@ def test_pulse_rate_carries_the_load(lossless):
     assert point["pulse_rate_hz"] * charge == pytest.approx(1e-3)
 
 
+@pytest.mark.parametrize("checks_per_pulse", [0, 1, 2])
+def test_idle_checks_between_pulses(lossless, checks_per_pulse):
+    point = converter.operating_point(lossless, 2.5, 1e-3)
+    first, second = point["pulses"]
+    charge = (1 - point["s2_share"]) * first.charge_c + point["s2_share"] * second.charge_c
+    check = (converter.IDLE_CHECK_CYCLES + 0.5) * lossless["bench"]["period_s"]
+    parameters = copy.deepcopy(lossless)
+    parameters["batteries"][0]["fccomp_energy_j"] = 50e-12
+    load = charge / ((checks_per_pulse + 0.5) * check)
+    point = converter.operating_point(parameters, 2.5, load)
+    assert point["losses_w"]["idle_checks"] == pytest.approx(point["pulse_rate_hz"] * checks_per_pulse * 50e-12)
+
+
 # ----------------------------------------------------------------------------
 # One pulse by hand
 # ----------------------------------------------------------------------------

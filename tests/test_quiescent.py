@@ -54,6 +54,12 @@ def test_input_that_toggles_raises():
         quiescent.input_levels(waves, SUPPLY, 20e-6, 100e-6)
 
 
+def test_fccomp_glitch_at_a_check_keeps_the_start_level():
+    waves = converter_waves(LEVELS)
+    waves["v(xdut.fchigh_b)"][500:502] = 0.0
+    assert quiescent.input_levels(waves, SUPPLY, 20e-6, 100e-6) == LEVELS
+
+
 def test_input_toggle_before_the_window_is_ignored():
     waves = converter_waves(LEVELS)
     waves["v(xdut.reglow_b)"][10:20] = SUPPLY

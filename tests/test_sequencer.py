@@ -14,11 +14,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KNOWN_MISSES = ROOT / "tests" / "cases" / "seq_known_misses.txt"
 
 
-def known_misses():
-    if not KNOWN_MISSES.exists():
+def known_misses(path=KNOWN_MISSES):
+    if not path.exists():
         return {}
     misses = {}
-    for line in KNOWN_MISSES.read_text().splitlines():
+    for line in path.read_text().splitlines():
         line = line.strip()
         if line and not line.startswith("#"):
             name, _, reason = line.partition(" ")
@@ -106,3 +106,47 @@ def test_reset_leaves_no_unknown_output():
     found = re.search(r"^unknown_outputs = (\d+)$", output, re.M)
     assert found is not None, f"the reset test printed no figure:\n{output}"
     assert int(found.group(1)) == 0, output
+
+
+# ----------------------------------------------------------------------------
+# Idle balance against a behavioural flying capacitor
+# ----------------------------------------------------------------------------
+IDLE_KNOWN_MISSES = ROOT / "tests" / "cases" / "idle_known_misses.txt"
+
+
+@functools.cache
+def run_idle_bench():
+    return bench_results("logic-idle", "idle balance testbench")
+
+
+def idle_known_misses():
+    if not IDLE_KNOWN_MISSES.exists():
+        pytest.fail(f"{IDLE_KNOWN_MISSES} is missing")
+    misses = known_misses(IDLE_KNOWN_MISSES)
+    blank = [name for name, reason in misses.items() if not reason]
+    if blank:
+        pytest.fail(f"idle_known_misses.txt gives no reason for {', '.join(blank)}")
+    return misses
+
+
+def test_idle_bench_summary_agrees():
+    output, failures, cases = run_idle_bench()
+    failed = [name for name, verdict in cases.items() if verdict == "FAIL"]
+    assert cases, f"the idle balance testbench reported no case:\n{output}"
+    assert failures == len(failed), output
+
+
+def test_idle_known_misses_are_cases():
+    _, _, cases = run_idle_bench()
+    stale = sorted(set(idle_known_misses()) - set(cases))
+    assert not stale, f"idle_known_misses.txt names cases the testbench no longer runs: {', '.join(stale)}"
+
+
+def test_idle_cases_hold_vfly(capsys):
+    output, _, cases = run_idle_bench()
+    misses = idle_known_misses()
+    with capsys.disabled():
+        for name, reason in misses.items():
+            print(f"\nknown miss {name} ({cases.get(name, 'not run')}): {reason}")
+    unexpected = [name for name, verdict in cases.items() if verdict == "FAIL" and name not in misses]
+    assert not unexpected, f"idle balance cases left VBAT/2 +-5 %: {', '.join(unexpected)}\n{output}"

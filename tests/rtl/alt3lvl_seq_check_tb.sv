@@ -30,10 +30,12 @@ module alt3lvl_seq_check_tb;
   localparam int FULL_PRECHARGE  = 500;
   localparam int FULL_SOFT       = 64;
   localparam int ZERO_EDGES      = 6;
-  localparam int SHORT_REFRESH   = 16;
-  localparam int SHORT_STEPS     = 2;
+  localparam int SHORT_CHECK     = 16;
+  localparam int SHORT_REFRESH   = 64;
+  localparam int SHORT_DRIFT     = 48;
+  localparam int FULL_CHECK      = 32;
   localparam int FULL_REFRESH    = 4096;
-  localparam int FULL_STEPS      = 6;
+  localparam int FULL_DRIFT      = 4096;
 
   // ----------------------------------------------------------------------------
   // Sequencers
@@ -51,8 +53,9 @@ module alt3lvl_seq_check_tb;
       .PRECHARGE_CYCLES(SHORT_PRECHARGE),
       .SOFT_PULSES     (SHORT_SOFT),
       .ZERO_EDGES      (ZERO_EDGES),
+      .CHECK_CYCLES    (SHORT_CHECK),
       .REFRESH_CYCLES  (SHORT_REFRESH),
-      .REFRESH_STEPS   (SHORT_STEPS)
+      .DRIFT_CYCLES    (SHORT_DRIFT)
   ) dut (
       .clk         (clk),
       .rst_n       (rst_n),
@@ -78,7 +81,14 @@ module alt3lvl_seq_check_tb;
       .zero_timeout(short_out[0])
   );
 
-  alt3lvl_seq dut_full (
+  alt3lvl_seq #(
+      .PRECHARGE_CYCLES(FULL_PRECHARGE),
+      .SOFT_PULSES     (FULL_SOFT),
+      .ZERO_EDGES      (ZERO_EDGES),
+      .CHECK_CYCLES    (FULL_CHECK),
+      .REFRESH_CYCLES  (FULL_REFRESH),
+      .DRIFT_CYCLES    (FULL_DRIFT)
+  ) dut_full (
       .clk         (clk),
       .rst_n       (rst_n),
       .reg_low     (reg_low),
@@ -160,19 +170,22 @@ module alt3lvl_seq_check_tb;
 
   mode_t  mode;
   phase_t phase;
-  int     precharge_target, soft_target, refresh_target, refresh_steps;
+  int     precharge_target, soft_target, check_target, quiet_target, drift_target;
   int     good_readings, soft_pulses, zero_edges;
   bit     low_held, previous_low, divider_strobe;
   bit     positive, reg_seen, done_early, timed_out;
   logic   sign, use_s2, leg_up;
 
-  // Idle balance: rising edges since fccomp last ran
-  int idle_count, refresh_shift;
-  bit fc_since_rise, refresh_due;
+  // Idle balance: rising edges since fccomp last ran, since the last push
+  // and since the last crossing, with the previous reading and the drift
+  int idle_count, quiet_count, drift_count;
+  bit fc_since_rise, refresh_due, quiet_due, drift_known;
+  bit quiet_restart, drift_restart;
+  bit last_high, pushed, drift_up;
 
   // Model figures read by the cases
   int model_pulses, model_timeouts, model_brownouts, model_soft_entries, model_soft_pulses;
-  int model_cuts, model_late_returns, model_refreshes, model_legs;
+  int model_cuts, model_late_returns, model_refreshes, model_legs, model_crossings;
 
   task automatic model_reset();
     mode           = PRECHARGE;
@@ -191,8 +204,14 @@ module alt3lvl_seq_check_tb;
     use_s2         = 1'b0;
     leg_up         = 1'b0;
     idle_count     = 0;
-    refresh_shift  = 0;
+    quiet_count    = 0;
+    drift_count    = 0;
     fc_since_rise  = 1'b0;
+    quiet_restart  = 1'b0;
+    drift_restart  = 1'b0;
+    last_high      = 1'b0;
+    pushed         = 1'b1;
+    drift_up       = 1'b1;
   endtask
 
   function automatic bit in_pulse();
@@ -244,6 +263,7 @@ module alt3lvl_seq_check_tb;
       return;
     end
     previous_low = low;
+    record_push(fc_high === 1'b1);
 
     // RSS: S1 when the capacitor comparison and the current sign agree
     phase        = ON_TIME;
@@ -256,6 +276,38 @@ module alt3lvl_seq_check_tb;
       soft_pulses       = soft_pulses + 1;
       model_soft_pulses = model_soft_pulses + 1;
       if (soft_pulses >= soft_target) mode = RUN;
+    end
+  endtask
+
+  // Idle balance: a pulse or a leg pushes VFLY toward VBAT/2. A reading that
+  // changed with no push since the previous one is a crossing, and the drift
+  // takes its direction. A leg follows a reading above VBAT/2 under a rising
+  // drift, or below it under a falling one, while the drift is remembered,
+  // and any reading once the quiet timer is due.
+  task automatic record_push(bit high);
+    last_high     = high;
+    pushed        = 1'b1;
+    quiet_restart = 1'b1;
+  endtask
+
+  task automatic idle_check(bit high);
+    bit crossing;
+    crossing = !pushed && high != last_high;
+    if (crossing) begin
+      drift_up        = high;
+      drift_restart   = 1'b1;
+      model_crossings = model_crossings + 1;
+    end
+
+    if (quiet_due || ((crossing || drift_known) && high == drift_up)) begin
+      record_push(high);
+      leg_up     = !high;
+      phase      = REFRESH_LEG;
+      model_legs = model_legs + 1;
+    end else begin
+      last_high = high;
+      pushed    = 1'b0;
+      phase     = IDLE;
     end
   endtask
 
@@ -272,6 +324,8 @@ module alt3lvl_seq_check_tb;
 
     if (mode == PRECHARGE) begin
       divider_strobe = rising;
+      pushed         = 1'b1;
+      drift_up       = 1'b1;
       if (rising) precharge_reading();
       return;
     end
@@ -289,10 +343,11 @@ module alt3lvl_seq_check_tb;
       end
       DECIDE: close_decision();
 
-      // Idle refresh: VBAT-good as at a decision, then the leg toward VBAT/2
+      // Idle check: VBAT-good as at a decision, then at most one leg
       REFRESH_STROBE: begin
         bit low;
-        low = vbat_good !== 1'b1;
+        low           = vbat_good !== 1'b1;
+        fc_since_rise = 1'b1;
         if (low && previous_low) begin
           mode            = PRECHARGE;
           phase           = IDLE;
@@ -300,13 +355,8 @@ module alt3lvl_seq_check_tb;
           low_held        = 1'b1;
           model_brownouts = model_brownouts + 1;
         end else begin
-          // the period halves after two legs the same way, doubles otherwise
-          if (!fc_high == leg_up) refresh_shift = refresh_shift < refresh_steps ? refresh_shift + 1 : refresh_shift;
-          else refresh_shift = refresh_shift > 0 ? refresh_shift - 1 : 0;
           previous_low = low;
-          leg_up       = !fc_high;
-          phase        = REFRESH_LEG;
-          model_legs   = model_legs + 1;
+          idle_check(fc_high === 1'b1);
         end
       end
       REFRESH_LEG:  phase = REFRESH_HOLD;
@@ -343,17 +393,34 @@ module alt3lvl_seq_check_tb;
     return phase == REFRESH_STROBE || phase == REFRESH_LEG || phase == REFRESH_HOLD;
   endfunction
 
-  // The refresh timer counts rising edges and is read before it moves
+  // The idle timers count rising edges and are read before they move. A push
+  // or a crossing restarts its timer at the first rising edge after the edge
+  // that decided it, so one decided at a rising edge still counts there.
   always @(clk)
     if (rst_n === 1'b1) begin
-      bit rising, held;
+      bit rising, held, precharging, quiet_start, drift_start;
       rising      = clk === 1'b1;
-      refresh_due = idle_count == (refresh_target >> refresh_shift) - 1;
-      held        = mode == PRECHARGE || (mode != PRECHARGE && refreshing());
+      refresh_due = idle_count == check_target - 1;
+      quiet_due   = quiet_count == quiet_target - 1;
+      drift_known = drift_count < drift_target - 1;
+      precharging = mode == PRECHARGE;
+      held        = precharging || refreshing();
+      if (rising) begin
+        quiet_start   = precharging || quiet_restart;
+        drift_start   = precharging || drift_restart;
+        quiet_restart = 1'b0;
+        drift_restart = 1'b0;
+      end
+
       model_edge(rising);
+
       if (rising) begin
         if (held || fc_since_rise) idle_count = 0;
         else if (!refresh_due) idle_count = idle_count + 1;
+        if (quiet_start) quiet_count = 0;
+        else if (!quiet_due) quiet_count = quiet_count + 1;
+        if (drift_start) drift_count = 0;
+        else if (drift_known) drift_count = drift_count + 1;
         fc_since_rise = 1'b0;
       end
     end
@@ -433,7 +500,7 @@ module alt3lvl_seq_check_tb;
     string text;
     text = "";
     for (int i = 0; i < 14; i++)
-      if (got[13-i] !== want[13-i]) text = {text, $sformatf(" %s %b (model %b)", command_name(i), got[11-i], want[11-i])};
+      if (got[13-i] !== want[13-i]) text = {text, $sformatf(" %s %b (model %b)", command_name(i), got[13-i], want[13-i])};
     return text;
   endfunction
 
@@ -758,21 +825,41 @@ module alt3lvl_seq_check_tb;
   // Observed figures
   // ----------------------------------------------------------------------------
 
-  int pulses, timeouts, soft_entries, brownouts;
+  int  pulses, timeouts, soft_entries, brownouts;
+  real soft_time;
 
   always @(posedge ton_start) pulses = pulses + 1;
   always @(posedge zero_timeout) timeouts = timeouts + 1;
-  always @(negedge pre_en) if (rst_n === 1'b1) soft_entries = soft_entries + 1;
+  always @(negedge pre_en)
+    if (rst_n === 1'b1) begin
+      soft_entries = soft_entries + 1;
+      soft_time    = $realtime;
+    end
   always @(posedge pre_en) if (rst_n === 1'b1) brownouts = brownouts + 1;
 
-  // Refresh legs, counted once the commands have settled. With follow_legs
-  // each leg carries VFLY across VBAT/2, so the legs alternate.
-  int legs_up, legs_down;
-  bit follow_legs;
+  // Refresh legs, counted once the commands have settled, each with its
+  // distance in clock periods from the previous leg or pulse start. With
+  // follow_legs each leg carries VFLY across VBAT/2.
+  int  legs_up, legs_down;
+  bit  follow_legs;
+  real push_time, leg_gap;
+
+  task automatic count_leg(bit up);
+    real start;
+    start = $realtime;
+    #(SETTLE);
+    if (pre_en !== 1'b0 || (up ? pre_up : pre_dn) !== 1'b1) return;
+    if (up) legs_up = legs_up + 1;
+    else legs_down = legs_down + 1;
+    leg_gap   = (start - push_time) / (2 * HALF);
+    push_time = start;
+  endtask
+
   always @(negedge pre_up) if (follow_legs && pre_en === 1'b0) vfly_high = 1'b1;
   always @(negedge pre_dn) if (follow_legs && pre_en === 1'b0) vfly_high = 1'b0;
-  always @(posedge pre_up) fork begin #(SETTLE); if (pre_en === 1'b0 && pre_up === 1'b1) legs_up = legs_up + 1; end join_none
-  always @(posedge pre_dn) fork begin #(SETTLE); if (pre_en === 1'b0 && pre_dn === 1'b1) legs_down = legs_down + 1; end join_none
+  always @(posedge pre_up) fork count_leg(1'b1); join_none
+  always @(posedge pre_dn) fork count_leg(1'b0); join_none
+  always @(posedge ton_start) push_time = $realtime;
 
   // Sensor and ramp events as seen at the sequencer, each against its edge
   real zero_rise, sign_fall, ton_rise;
@@ -806,8 +893,9 @@ module alt3lvl_seq_check_tb;
     full         = full_counts;
     precharge_target = full_counts ? FULL_PRECHARGE : SHORT_PRECHARGE;
     soft_target      = full_counts ? FULL_SOFT : SHORT_SOFT;
-    refresh_target   = full_counts ? FULL_REFRESH : SHORT_REFRESH;
-    refresh_steps    = full_counts ? FULL_STEPS : SHORT_STEPS;
+    check_target     = full_counts ? FULL_CHECK : SHORT_CHECK;
+    quiet_target     = full_counts ? FULL_REFRESH : SHORT_REFRESH;
+    drift_target     = full_counts ? FULL_DRIFT : SHORT_DRIFT;
     follow_legs      = 1'b0;
 
     random_plan     = 1'b0;
@@ -852,9 +940,13 @@ module alt3lvl_seq_check_tb;
     model_cuts = 0;
     model_late_returns = 0;
     model_refreshes = 0;
+    model_crossings = 0;
     model_legs   = 0;
     legs_up      = 0;
     legs_down    = 0;
+    push_time    = 0.0;
+    leg_gap      = 0.0;
+    soft_time    = 0.0;
     pulse_index  = 0;
     pulses       = 0;
     timeouts     = 0;
@@ -1073,7 +1165,59 @@ module alt3lvl_seq_check_tb;
     end_case();
   endtask
 
-  // No load: fccomp is strobed by the refresh alone, and one leg follows
+  // ----------------------------------------------------------------------------
+  // Idle balance cases
+  // ----------------------------------------------------------------------------
+
+  // Runs until the model has started this many idle checks and the last one
+  // has ended, with or without its leg
+  task automatic wait_checks(int count, real limit = CASE_LIMIT);
+    real deadline;
+    deadline = $realtime + limit;
+    while (model_refreshes < count && $realtime < deadline) #(HALF / 4);
+    #(4 * HALF);
+    expect_true(model_refreshes >= count,
+                $sformatf("%0d idle checks by %0.1f ns, %0d expected", model_refreshes, $realtime, count));
+  endtask
+
+  // Runs check by check until one has given no leg
+  task automatic wait_check_without_leg();
+    real deadline;
+    deadline = $realtime + CASE_LIMIT;
+    while (model_refreshes == model_legs && $realtime < deadline) wait_checks(model_refreshes + 1);
+    expect_true(model_refreshes > model_legs, $sformatf("%0d checks, all with a leg", model_refreshes));
+  endtask
+
+  task automatic wait_legs(int count, real limit = CASE_LIMIT);
+    real deadline;
+    deadline = $realtime + limit;
+    while (legs_up + legs_down < count && $realtime < deadline) #(HALF / 4);
+    #(4 * HALF);
+    expect_true(legs_up + legs_down >= count,
+                $sformatf("%0d legs by %0.1f ns, %0d expected", legs_up + legs_down, $realtime, count));
+  endtask
+
+  // One pulse at no load. VOUT is taken high again once the pulse has started,
+  // so the decision at its end starts no second one.
+  task automatic one_pulse();
+    real deadline;
+    deadline = $realtime + CASE_LIMIT;
+    vout_low = 1'b1;
+    while (ton_start !== 1'b1 && $realtime < deadline) #(HALF / 4);
+    vout_low = 1'b0;
+    while (ton_start === 1'b1 && $realtime < deadline) #(HALF / 4);
+    #(4 * HALF);
+    expect_true(ton_start === 1'b0 && model_pulses > 0, "no pulse at no load");
+  endtask
+
+  // A leg given by the quiet timer, in clock periods after the push before it
+  task automatic expect_quiet_gap(int target, int check);
+    expect_true(leg_gap > target - 1 && leg_gap < target + check + 2,
+                $sformatf("leg at %0.1f ns, %0.1f periods after the previous push", push_time, leg_gap));
+  endtask
+
+  // No load: fccomp is strobed by the idle checks alone, and every leg moves
+  // VFLY toward VBAT/2
   task automatic case_refresh(string name, bit vfly);
     begin_case(name, 1'b0);
     run_pulses(SHORT_SOFT + 2);
@@ -1085,16 +1229,183 @@ module alt3lvl_seq_check_tb;
     end_case();
   endtask
 
-  // Legs that alternate keep the longest period, legs one way shorten it
-  task automatic case_refresh_period(string name, bit alternate);
+  // The drift after reset is rising: the first check after soft start gives a
+  // leg down with VFLY high, and none with VFLY low
+  task automatic case_reset_drift(string name, bit vfly);
     begin_case(name, 1'b0);
     run_pulses(SHORT_SOFT + 2);
-    vfly_high   = 1'b0;
-    follow_legs = alternate;
-    run_for(6 * SHORT_REFRESH * 2 * HALF);
-    expect_true(alternate ? legs_up + legs_down <= 7 && legs_down >= 2 : legs_up >= 10,
-                $sformatf("%0d legs up, %0d legs down in %0d cycles", legs_up, legs_down, 6 * SHORT_REFRESH));
-    expect_true(refresh_shift == (alternate ? 0 : SHORT_STEPS), $sformatf("period shift %0d", refresh_shift));
+    vfly_high = vfly;
+    wait_checks(1);
+    expect_true(vfly ? legs_down == 1 && legs_up == 0 : legs_up + legs_down == 0,
+                $sformatf("%0d legs up, %0d legs down after the first check", legs_up, legs_down));
+    expect_true(model_crossings == 0 && drift_up, $sformatf("%0d crossings, drift up %b", model_crossings, drift_up));
+    end_case();
+  endtask
+
+  // VFLY low at a check with no leg, then high: the change is a rising
+  // crossing. Its leg goes down, and the drift memory restarts, so the next
+  // check, past the reset drift, gives a leg down as well.
+  task automatic case_crossing_rising(string name);
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    vfly_high = 1'b0;
+    wait_checks(1);
+    expect_true(legs_up + legs_down == 0, "leg at the first check with VFLY low");
+
+    vfly_high = 1'b1;
+    wait_checks(2);
+    expect_true(model_crossings == 1 && drift_up && legs_down == 1,
+                $sformatf("%0d crossings, drift up %b, %0d legs down", model_crossings, drift_up, legs_down));
+
+    wait_checks(3);
+    expect_true($realtime - soft_time > SHORT_DRIFT * 2 * HALF, "third check within the reset drift");
+    expect_true(legs_down == 2 && legs_up == 0, $sformatf("%0d legs up, %0d legs down", legs_up, legs_down));
+    end_case();
+  endtask
+
+  // VFLY high at a check with no leg once the reset drift is forgotten, then
+  // low: the change is a falling crossing and gives a leg up. Readings below
+  // VBAT/2 give legs up after it, one above gives none.
+  task automatic case_crossing_falling(string name);
+    int legs_before;
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    wait_check_without_leg();
+    legs_before = legs_down;
+    expect_true(legs_up == 0 && legs_down >= 1, $sformatf("%0d legs up, %0d legs down", legs_up, legs_down));
+
+    vfly_high = 1'b0;
+    wait_checks(model_refreshes + 1);
+    expect_true(model_crossings == 1 && !drift_up && legs_up == 1,
+                $sformatf("%0d crossings, drift up %b, %0d legs up", model_crossings, drift_up, legs_up));
+
+    wait_checks(model_refreshes + 1);
+    expect_true(legs_up == 2, $sformatf("%0d legs up on the falling drift", legs_up));
+
+    vfly_high = 1'b1;
+    wait_checks(model_refreshes + 1);
+    expect_true(legs_up == 2 && legs_down == legs_before && model_crossings == 1,
+                $sformatf("%0d legs up, %0d legs down, %0d crossings", legs_up, legs_down, model_crossings));
+    end_case();
+  endtask
+
+  // VFLY stays high: legs down while the reset drift is remembered, then
+  // checks without a leg and one leg each time the quiet timer is due
+  task automatic case_quiet_timer(string name);
+    int checks, legs;
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    wait_check_without_leg();
+    checks = model_refreshes;
+    legs   = legs_down;
+
+    for (int i = 1; i <= 2; i++) begin
+      wait_legs(legs + i, 2 * SHORT_REFRESH * 2 * HALF);
+      expect_quiet_gap(SHORT_REFRESH, SHORT_CHECK);
+    end
+    expect_true(model_refreshes - checks >= 4 && legs_up == 0 && model_crossings == 0,
+                $sformatf("%0d checks, %0d legs up, %0d crossings", model_refreshes - checks, legs_up, model_crossings));
+    end_case();
+  endtask
+
+  // A leg that leaves VFLY on the same side is no crossing. High under the
+  // rising reset drift the next check gives another leg; low against it the
+  // next leg waits for the quiet timer.
+  task automatic case_leg_not_crossed(string name, bit vfly);
+    int checks;
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    vfly_high = vfly;
+    wait_legs(1, 2 * SHORT_REFRESH * 2 * HALF);
+    checks = model_refreshes;
+
+    if (vfly) begin
+      wait_checks(checks + 1);
+      expect_true(legs_down == 2, $sformatf("%0d legs down by the check after the first leg", legs_down));
+    end else begin
+      wait_legs(2, 2 * SHORT_REFRESH * 2 * HALF);
+      expect_quiet_gap(SHORT_REFRESH, SHORT_CHECK);
+      expect_true(legs_up == 2 && model_refreshes - checks >= 3,
+                  $sformatf("%0d legs up, %0d checks between them", legs_up, model_refreshes - checks - 1));
+    end
+    expect_true(model_crossings == 0, $sformatf("%0d crossings", model_crossings));
+    end_case();
+  endtask
+
+  // A leg that carries VFLY across VBAT/2 is no crossing either: the drift
+  // stays rising and the legs alternate at the quiet timer
+  task automatic case_leg_crosses(string name);
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    follow_legs = 1'b1;
+    run_for(4 * SHORT_REFRESH * 2 * HALF);
+    expect_true(model_crossings == 0 && drift_up, $sformatf("%0d crossings, drift up %b", model_crossings, drift_up));
+    expect_true(legs_down >= 2 && legs_up >= 2 && legs_down - legs_up <= 1 && legs_up <= legs_down,
+                $sformatf("%0d legs up, %0d legs down", legs_up, legs_down));
+    end_case();
+  endtask
+
+  // A return to PRECHARGE takes the drift as rising again, as reset does: a
+  // falling crossing, two low VBAT-good readings, then VFLY high at the first
+  // check after soft start gives a leg down
+  task automatic case_precharge_drift(string name);
+    real deadline;
+    int  legs;
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    wait_check_without_leg();
+    vfly_high = 1'b0;
+    wait_checks(model_refreshes + 1);
+    expect_true(model_crossings == 1 && !drift_up, $sformatf("%0d crossings, drift up %b", model_crossings, drift_up));
+
+    battery_script = "00";
+    script_next    = 0;
+    deadline       = $realtime + CASE_LIMIT;
+    while (brownouts == 0 && $realtime < deadline) #(HALF / 4);
+    vfly_high = 1'b1;
+    wait_soft_start();
+    legs = legs_down;
+    wait_checks(model_refreshes + 1);
+    expect_true(brownouts == 1 && model_brownouts == 1,
+                $sformatf("%0d returns to PRECHARGE, model %0d", brownouts, model_brownouts));
+    expect_true(drift_up && legs_down == legs + 1, $sformatf("drift up %b, %0d legs down at the first check",
+                                                             drift_up, legs_down - legs));
+    end_case();
+  endtask
+
+  // A pulse is a push: with the reset drift forgotten, a reading that differs
+  // from the pulse's is no crossing, and the quiet timer runs from the pulse
+  task automatic case_pulse_push(string name);
+    real deadline;
+    int  checks;
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    vfly_high = 1'b0;
+    deadline  = $realtime + CASE_LIMIT;
+    while ((drift_known || model_refreshes == 0) && $realtime < deadline) #(HALF / 4);
+    expect_true(!drift_known && legs_up + legs_down == 0, "reset drift still remembered, or a leg");
+
+    one_pulse();
+    vfly_high = 1'b1;
+    checks    = model_refreshes;
+    wait_legs(1, 2 * SHORT_REFRESH * 2 * HALF);
+    expect_quiet_gap(SHORT_REFRESH, SHORT_CHECK);
+    expect_true(legs_down == 1 && model_crossings == 0 && model_refreshes - checks >= 3,
+                $sformatf("%0d legs down, %0d crossings, %0d checks", legs_down, model_crossings,
+                          model_refreshes - checks));
+    end_case();
+  endtask
+
+  // The product counts: VFLY low against the reset drift gives checks every
+  // CHECK_CYCLES or so and no leg until the quiet timer
+  task automatic case_idle_full_counts(string name);
+    begin_case(name, 1'b1);
+    run_pulses(FULL_SOFT + 4, 2.0e6);
+    vfly_high = 1'b0;
+    wait_legs(1, (FULL_REFRESH + 2 * FULL_CHECK) * 2 * HALF);
+    expect_quiet_gap(FULL_REFRESH, FULL_CHECK);
+    expect_true(legs_up == 1 && legs_down == 0 && model_refreshes >= FULL_REFRESH / (FULL_CHECK + 2),
+                $sformatf("%0d legs up, %0d legs down, %0d checks", legs_up, legs_down, model_refreshes));
     end_case();
   endtask
 
@@ -1110,10 +1421,10 @@ module alt3lvl_seq_check_tb;
     end_case();
   endtask
 
-  // Pulses strobe fccomp often enough that no refresh is asked
+  // Pulses strobe fccomp often enough that no idle check is asked
   task automatic case_refresh_loaded(string name);
     begin_case(name, 1'b0);
-    run_pulses(6 * SHORT_REFRESH);
+    run_pulses(6 * SHORT_CHECK);
     expect_true(model_refreshes == 0 && legs_up + legs_down == 0,
                 $sformatf("%0d refreshes, %0d legs under load", model_refreshes, legs_up + legs_down));
     end_case();
@@ -1193,8 +1504,17 @@ module alt3lvl_seq_check_tb;
 
     case_refresh("idle_refresh_vfly_low", 1'b0);
     case_refresh("idle_refresh_vfly_high", 1'b1);
-    case_refresh_period("idle_refresh_alternating", 1'b1);
-    case_refresh_period("idle_refresh_one_way", 1'b0);
+    case_reset_drift("idle_leg_down_on_reset_drift", 1'b1);
+    case_reset_drift("idle_no_leg_against_reset_drift", 1'b0);
+    case_crossing_rising("idle_crossing_rising");
+    case_crossing_falling("idle_crossing_falling");
+    case_quiet_timer("idle_quiet_timer_alone");
+    case_leg_not_crossed("idle_leg_repeats_on_drift_side", 1'b1);
+    case_leg_not_crossed("idle_leg_waits_against_drift", 1'b0);
+    case_leg_crosses("idle_leg_crossing_no_drift");
+    case_pulse_push("idle_pulse_is_a_push");
+    case_precharge_drift("idle_drift_rising_after_precharge");
+    case_idle_full_counts("idle_full_counts");
     case_refresh_brownout("idle_refresh_brownout");
     case_refresh_loaded("idle_refresh_under_load");
 

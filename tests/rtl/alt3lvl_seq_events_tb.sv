@@ -22,6 +22,7 @@ module alt3lvl_seq_events_tb;
   localparam real CASE_LIMIT   = 40000.0;
   localparam int  STUCK_EDGES  = 12;
   localparam real LIGHT_IDLE   = 1.0e6;
+  localparam int  IDLE_CHECK   = 32;
   localparam real REG_DIP      = 2.0;
 
   // Shortened counts, kept small so a case stays within a few hundred edges
@@ -653,6 +654,7 @@ module alt3lvl_seq_events_tb;
     bit   was_soft      = soft_start === 1'b1;
     bit   was_pulse     = ton_start === 1'b1;
     bit   sampled       = was_precharge ? rising : fc_strobe === 1'b1;
+    bit   idle_check    = !was_precharge && fc_strobe === 1'b1 && reg_strobe !== 1'b1;
     logic reading       = vbat_good;
     int   index         = script_read;
     bit   low           = reading !== 1'b1;
@@ -717,7 +719,7 @@ module alt3lvl_seq_events_tb;
     end
 
     if (!was_precharge && !now_precharge) begin
-      if (sampled)
+      if (sampled && !idle_check)
         expect_true(ton_start === 1'b1, BATTERY,
                     $sformatf("decision with reg_low at %0.3f ns started no pulse", $realtime));
       if (was_soft && !was_pulse && ton_start === 1'b1) soft_pulses = soft_pulses + 1;
@@ -1117,11 +1119,11 @@ module alt3lvl_seq_events_tb;
     end_case(case_violations == 0);
   endtask
 
-  // With VOUT above VREF no fccomp strobe comes, so a drop stays unseen until
-  // the second decision with reg_low after the load returns.
+  // With VOUT above VREF only the idle checks strobe fccomp, every 32 cycles,
+  // so a drop is seen by two of them and no pulse runs before PRECHARGE.
   task automatic case_brownout_light_load(string name);
-    real drop_time, resume_time;
-    int  idle_strobes, resume_pulses;
+    real drop_time;
+    int  drop_pulses;
 
     begin_battery_case(name, "", 1'b0);
     release_reset();
@@ -1130,26 +1132,20 @@ module alt3lvl_seq_events_tb;
     #(4 * HALF);
 
     drop_time    = $realtime;
-    idle_strobes = fc_strobes;
+    drop_pulses  = pulse_count;
     battery_rest = 1'b0;
 
-    // 1 ms is longer than two pulse intervals at 20 uA
-    #(LIGHT_IDLE);
-    expect_true(brownouts == 0 && fc_strobes == idle_strobes && pre_en === 1'b0, CASE,
-                $sformatf("at light load %0d fccomp strobes and %0d returns to PRECHARGE in %0.1f us",
-                          fc_strobes - idle_strobes, brownouts, LIGHT_IDLE / 1000.0));
-
-    resume_time   = $realtime;
-    resume_pulses = pulse_count;
-    vout_low      = 1'b1;
-    wait_for(BROWN_OUTS, 1, CASE_LIMIT);
-    expect_true(brownout_lows == 2 && brownout_pulses == resume_pulses + 1, CASE,
-                $sformatf("return at %0.3f ns after %0d low readings and %0d pulses",
-                          brownout_time, brownout_lows, brownout_pulses - resume_pulses));
-    $display("    %s (measured): VBAT-good low from %0.3f ns, PRECHARGE at %0.3f ns, %0.3f ns after VOUT fell low",
-             case_name, drop_time, brownout_time, brownout_time - resume_time);
+    wait_for(BROWN_OUTS, 1, LIGHT_IDLE);
+    expect_true(brownout_lows == 2 && brownout_pulses == drop_pulses, CASE,
+                $sformatf("return after %0d low readings and %0d pulses", brownout_lows,
+                          brownout_pulses - drop_pulses));
+    expect_true(brownouts == 1 && brownout_time - drop_time < 3 * IDLE_CHECK * 2 * HALF, CASE,
+                $sformatf("PRECHARGE %0.3f ns after the drop", brownout_time - drop_time));
+    $display("    %s (measured): VBAT-good low from %0.3f ns, PRECHARGE at %0.3f ns",
+             case_name, drop_time, brownout_time);
 
     battery_rest = 1'b1;
+    vout_low     = 1'b1;
     wait_for(SOFT_ENTRIES, 2, CASE_LIMIT);
     finish_pulses(3);
     expect_soft_start(2, PRECHARGE_COUNT);

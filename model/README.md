@@ -42,6 +42,7 @@ The power drawn beyond the load is the sum of the terms in the table below.
 | Commutation | pulse | pulse run with the coil, less the three terms above |
 | Sensor, on-time ramp, fccomp strobe and its shifter | pulse | pulse, ontime and decide runs |
 | regcomp and the clock and strobe buffers | decision | decide run |
+| fccomp strobe of an idle check, one per 32.5 periods between pulses | idle check | decide run |
 | Quiescent | second | idle draw of every block, from a transient |
 | Sequencer | second | none yet, see section 4 |
 
