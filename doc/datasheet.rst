@@ -12,10 +12,11 @@ Each pulse holds LX at VBAT/2 through one of two redundant half states for an
 on-time of about 760 ns V / VBAT, then freewheels through the zero state until
 the current-direction sensor reports zero current. The half state is chosen
 by redundant state selection from a clocked comparison of the flying
-capacitor with VBAT/2 and the coil-current sign, which holds VFLY at VBAT/2,
-so no 1.8 V switch blocks more than half the battery. At no load a refresh
-strobes the comparison every few milliseconds and corrects VFLY with one
-precharge leg.
+capacitor with VBAT/2 and the coil-current sign, which holds VFLY at VBAT/2.
+Between transitions each switch blocks about VBAT/2. Commutation and the
+zero-state turn-off add to that, and the stress rows are not met (section 8).
+At no load an idle check strobes the comparison every 32 clock cycles and
+corrects VFLY with a precharge leg when it drifts.
 
 The converter contains the power stage (four stacked 1.8 V switches, their
 tapered drivers supplied from the flying-capacitor nodes, thick-oxide level
@@ -181,6 +182,15 @@ are those of the benches.
    * - Clock
      - 1 MHz
      - 2 ns edges through 1 kohm
+   * - Connection of VBAT, TOP, BOT and LX
+     - package or bond-wire inductance is not covered
+     - no series inductance
+
+The benches connect VBAT, TOP, BOT and LX to the battery, the flying
+capacitor and the coil with no series inductance. With 1 nH and 50 mohm on
+each of the four, the VBAT connection rings with the stage at the S1 turn-on,
+and M3 blocks 2.15 V at tt and 3.3 V in steady state against 1.82 V with
+ideal connections, and 2.19 V in start-up (schematic).
 
 The four locked corners are given in the table below. Each pairs the
 transistor corner with the resistor and capacitor corner of the same sense.
@@ -234,10 +244,19 @@ positive current is cut by alt3lvl_zerokill, and one whose sensor is dead by
 six clock edges, after which soft start resumes. Two low VBAT-good readings
 in a row return the converter to PRECHARGE.
 
-At no load, 4096 cycles without an fccomp strobe start an idle refresh: one
-fccomp strobe and the precharge leg toward VBAT/2 for one clock period. The
-period halves, down to 64 cycles, after two legs the same way and doubles
-after two that alternate, so it follows the leakage at TOP.
+At no load, 32 cycles without an fccomp strobe start an idle check: one
+fccomp strobe, which also reads VBAT-good, and at most one precharge leg
+toward VBAT/2 for one clock period. A drift is seen when a reading differs
+from the previous one with no leg or pulse between them, and is kept for
+4096 cycles. The check turns on a leg when its reading lies on the side that
+the kept drift moves VFLY away from, or when 4096 cycles have passed without
+a leg or a pulse. After reset the drift is taken as rising, because M0's off
+current into TOP is the one leakage that can outrun a leg (about 29 %/ms of
+VBAT/2 at ff, 70 C and 3.3 V). Under that drift VFLY stays between one leg
+below VBAT/2 and one check's drift above it. A falling drift is answered
+only by the 4096-cycle timer until one has been seen, so from reset the
+refresh holds VFLY against falling drifts of about 0.2 %/ms. The steepest
+falling drift of the no-load runs is 0.07 %/ms, at ss_cold.
 
 6 Electrical characteristics
 ============================
@@ -283,7 +302,7 @@ prints the same table in its log.
      - schematic
    * - quiescent
      - at most 6 uW
-     - 2.93 uW (0.99 uW converter, 1.95 uW mapped sequencer)
+     - 5.25 uW (2.58 uW converter, 2.67 uW mapped sequencer)
      - schematic and kit cell netlists, `signoff sim` quiescent at tt on the sources of this datasheet
    * - sensor_sign, sensor_sign_mismatch
      - at most 5 mA
@@ -306,8 +325,18 @@ prints the same table in its log.
      - 0 violations, 0.60 ns, 0.29 ns
      - OpenROAD flow on the sources of this datasheet (`make flow`)
 
-The own rows of the power-up path give the figures below (`signoff sim` on
-the sources of this datasheet, schematic).
+Every whole-converter figure above comes from the schematic of every cell.
+On the present extracted core the efficiency and stress rows fail. With the
+sensor, fccomp, drivers and level shifters extracted (1 mA, the four locked
+corners at 2.5 V and 3.3 V), alt3lvl_zerokill ends the zero state before the
+drawn sensor's SIGN has risen, M2 opens with 7 mA to 33 mA in the coil, and
+the efficiency at ss_hot and 3.3 V is 66.3 % (87.9 % on the schematics). M1
+then blocks up to 2.31 V at 3.3 V (ff_cold, ss_cold, ss_hot) in steady
+state, over the load step and at the first start-up pulse.
+
+The own rows of the power-up path and of no load give the figures below
+(`signoff sim` on the sources of this datasheet, schematic). The no-load rows
+run the noload bench, whose sequencer has the product's refresh counts.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +350,12 @@ the sources of this datasheet, schematic).
    * - precharge_first_vfly
      - within 5 %
      - 2.8 % to 3.8 %
-   * - idle_hold (no load, ff_cold, 3.3 V)
+   * - idle_hold (no load from reset, 400 us, 3.3 V)
      - at most 5 %
-     - 2.83 %, and 2.70 % at ff and 70 C
+     - 2.13 % (tt), 3.36 % (ss_cold), 3.31 % (ss_hot), 1.36 % (ff_cold)
+   * - noload_vfly_hot (no load from reset, 400 us, ff, 70 C)
+     - at most 5 %
+     - 1.68 % at 2.5 V, 2.26 % at 3.3 V
    * - loadstep_drift
      - at most 1 mV
      - -0.42 mV to 0.74 mV at ff_cold and tt
@@ -345,6 +377,8 @@ and signed off on its extraction in its own configuration.
 signoff/pending lists every row and part that is not met or not built, with
 its best figure. The main ones are the stress rows on the drivers' stack
 nodes, the model's pulse deck, the fccomp threshold over mismatch (0.87 % of
-VBAT/2 at 3 sigma against 0.5 %), the whole-converter runs on the extracted
-core, the error budget, and this datasheet's plots from a CI run
-(benches/plots.py, make plots).
+VBAT/2 at 3 sigma against 0.5 %), the extracted core, on which the zero-state
+kill ends the zero state before the drawn sensor reports and the efficiency
+row (ss_hot, 3.3 V) and the stress rows on M1 fail, the output's rise at no
+load at the fast hot corner (about 8 mV/ms), the error budget, and this
+datasheet's plots from a CI run (benches/plots.py, make plots).

@@ -160,14 +160,14 @@ covers it now.
      - No load at 3.3 V. VFLY is corrected only by pulses, which come every
        few hundred milliseconds, while leakage at TOP can move VFLY by 5 %
        in about 90 ms.
-     - A refresh in IDLE after 4096 cycles without an fccomp strobe: one
-       strobe, then the precharge leg toward VBAT/2 for one clock period,
-       each leg on its own command. The period halves, down to 64 cycles,
-       after two legs the same way, because leakage at ff and 70 C moves
-       VFLY by about 16 %/ms.
-     - Own rows idle_wrong_legs and idle_hold (idle bench, ff_cold, 3.3 V)
-       and the refresh cases of logic_bench. The idle bench at the fast hot
-       crossing is recorded in doc/corner_crossings.rst.
+     - An idle check after 32 cycles without an fccomp strobe: one strobe,
+       then at most one precharge leg toward VBAT/2 for one clock period,
+       each leg on its own command, when the reading lies on the side that
+       a seen drift moves VFLY away from or after 4096 cycles without a leg
+       or pulse (note 49).
+     - Own rows idle_hold (noload bench, every corner, 3.3 V),
+       noload_vfly_hot (ff, 70 C), idle_wrong_legs and idle_legs (idle
+       bench), the idle cases of logic_bench and make logic-idle.
    * - C4
      - A pulse needs one edge to decide and the next to start, so pulses
        come at most once per clock period (1 MHz). At 2.5 V with the on-time
@@ -485,6 +485,18 @@ commit 22c015a where it is named.
      - lvlshift_delay 0.67 ns to 1.40 ns (extracted), commutation
        undershoot of BOT 0.173 V at worst (extracted drivers),
        regcomp_offset_mismatch 0.83 mV sigma in 20 samples, all met.
+   * - N1
+     - No load at ff, 70 C, 3.3 V: the first refresh came 4096 cycles after
+       reset, so VFLY reached 9.98 % at 400 us.
+     - blocking
+     - Idle checks every 32 cycles, legs on seen drift.
+     - noload_vfly_hot 2.26 %, idle_hold 1.36 % to 3.36 %.
+   * - X1
+     - Extracted sensor: the zero-state kill ends the zero state before
+       SIGN rises, giving 66.3 % at ss_hot, 3.3 V and 2.31 V on M1.
+     - blocking
+     - Open.
+     - extracted_core in signoff/pending.
 
 6 Planted faults
 ================

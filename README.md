@@ -8,7 +8,9 @@ every corner. The flying capacitor is held at VBAT/2 by redundant state
 selection: each pulse uses one of the two half states, chosen from a clocked
 comparison of the flying capacitor with VBAT/2 and from the coil-current sign
 reported by an indirect current-direction sensor across the low-side
-switches. The 1.8 V switches therefore never block more than VBAT/2.
+switches. Between transitions each switch blocks about VBAT/2. Commutation
+and the zero-state turn-off add to that, and the stress rows are not met
+(open items in signoff/pending).
 
 ## 1 Block diagram
 
@@ -66,7 +68,7 @@ table.
 | vout_step | all corners | 0.78 % to 2.49 % | at most 3 % | met |
 | vfly_step | all corners | 1.10 % to 3.38 % | at most 5 % | met |
 | vsw_step | all corners | 2.07 V to 2.51 V (XMR24) | at most 1.98 V | missed |
-| quiescent | tt, 3.0 V | 2.93 uW (0.99 uW converter, 1.95 uW sequencer) | at most 6 uW | met |
+| quiescent | tt, 3.0 V | 5.25 uW (2.58 uW converter, 2.67 uW sequencer) | at most 6 uW | met |
 | sensor_sign | all corners | 0.47 mA to 0.55 mA | at most 5 mA | met |
 | sensor_sign_mismatch | tt, 30 samples | 0.08 mA to 4.27 mA | at most 5 mA | met |
 | model_eff_20ua, model_agreement | all corners | no figure, the model's pulse deck fails | at least 65 %, within 3 points | pending |
@@ -92,14 +94,25 @@ parameters of the co-simulated build (design note 48). It prints the sum as
 power_uw, and the two parts as analog_uw and logic_uw. The figure in the
 table comes from `signoff sim` quiescent at tt and 3.0 V on the sources of
 this branch (schematic cells, mapped sequencer from the kit's cell
-netlists). The mapped sequencer drew 1.90 uW to 2.02 uW in each of the four
-periods idle in RUN.
+netlists). The converter's part holds the idle checks, one fccomp strobe
+every 32 cycles, and no refresh leg came in its window. The mapped sequencer
+drew 2.55 uW to 2.91 uW in each of the four periods idle in RUN. Those
+periods come before the first idle check, so the logic's switching at a
+check is left out.
+
+The no-load balance is held by the noload bench, which runs the converter
+for 400 us at no load from reset with the product's refresh counts (design
+note 49). Its largest VFLY error is 2.13 % at tt, 3.36 % at ss_cold, 3.31 % at
+ss_hot and 1.36 % at ff_cold at 3.3 V (row idle_hold), and 1.68 % and 2.26 % at
+ff and 70 C at 2.5 V and 3.3 V (row noload_vfly_hot), from `signoff sim`
+noload on the sources of this branch (schematic). At ff, 70 C and 3.3 V the
+output rises by about 8 mV/ms over the run (open item noload_vout).
 
 Every other whole-converter bench keeps the sequencer in d_cosim and leaves
-its power out. At 1 mA the idle logic's 1.95 uW is 0.16 points of
-efficiency: 91.83 % would become 91.66 % at 2.5 V and 91.29 % would become
-91.13 % at 3.3 V (steady at tt, `signoff sim` on the sources of this branch,
-schematic). While it pulses the logic switches more than idle, so this is a
+its power out. At 1 mA the idle logic's 2.67 uW is about 0.22 points of
+efficiency: 91.83 % would become 91.61 % at 2.5 V and 91.29 % would become
+91.07 % at 3.3 V (by hand, on the steady figures at tt of an earlier
+`signoff sim`, schematic). While it pulses the logic switches more than idle, so this is a
 lower bound.
 
 The stress rows now count every 1.8 V transistor of the power stage and
@@ -129,6 +142,23 @@ and Magic) and LVS (netgen) pass for all four. The table below gives the
 figures of `signoff run` of each configuration in the same CI run (extracted
 layout, the four locked corners). The whole-converter benches still
 simulate the schematics of all cells (open item extracted_core).
+
+The whole converter on the present extracted core fails. In whole-converter
+runs at 1 mA with the sensor, fccomp, drivers and level shifters taken from
+their extraction (sequencer in d_cosim, the datasheet's board with no package
+inductance, the four locked corners at 2.5 V and 3.3 V, starting in
+regulation), alt3lvl_zerokill ends the zero state before the drawn sensor's
+SIGN has risen, at most corners and both battery voltages. The kill's copies
+of the sensor's blanking and settling are timed against the schematic
+sensor, whose SIGN comes a few nanoseconds earlier. M2 then opens with 7 mA
+to 33 mA in the coil, LX falls to about -0.55 V to -0.7 V on M2's body diode
+until the damper closes, and the coil's energy is burnt in the damper. The
+efficiency row fails at ss_hot and 3.3 V with 66.3 % (87.9 % with every cell
+as its schematic), and M1 blocks up to 2.31 V from drain to source at 3.3 V
+(ff_cold, ss_cold, ss_hot) in steady state, over the load step and at the
+first start-up pulse, while the damper's pfet sees up to 2.45 V from LX to
+its well. The zero-kill bench and every whole-converter bench use the
+schematic sensor, so none of the runs of signoff/alt3lvl.toml shows this.
 
 | Cell | Row | Figure | Limit |
 |---|---|---|---|
@@ -168,9 +198,10 @@ took about 1.5 times the analysis time of the CI run on fbe6ad0. Eighteen
 runs exceed their budget (open item cpu_budget).
 
 The quiescent bench now adds the run of the mapped sequencer, 6.75 us of
-the sequencer alone, which took 153 s of analysis time at tt beside 242 s
+the sequencer alone, which took 219 s of analysis time at tt beside 330 s
 for the converter run (`signoff sim` on the sources of this branch), so the
-bench spends about 400 s, over its budget.
+bench spends about 550 s, over its budget. The six noload runs of 400 us
+took 590 s to 660 s each in `signoff sim` (open item cpu_budget).
 
 ## 3 Use
 
