@@ -322,7 +322,7 @@ prints the same table in its log.
      - RTL in Icarus
    * - flow_route, flow_slack_slow, flow_slack_fast
      - 0, at least 0 ns
-     - 0 violations, 0.60 ns, 0.29 ns
+     - 0 violations, 0.64 ns, 0.27 ns
      - OpenROAD flow on the sources of this datasheet (`make flow`)
 
 Every whole-converter figure above comes from the schematic of every cell.

@@ -131,9 +131,9 @@ before the drivers and damper of design note 39 were built in and gave
 1.92 points at 1 mA at every corner (`signoff sim` model on the sources of
 commit 56a31e2, schematic). On the drivers built in, its pulse deck finds no
 zero crossing of the coil current after the S1 pulse at 3.3 V, so both rows
-stand in signoff/pending. The OpenROAD flow's power report gives 17.1 uW
-for the routed sequencer at the fast corner and full activity, which
-d_cosim does not simulate.
+stand in signoff/pending. The OpenROAD flow's power report gives 17.9 uW
+for the routed sequencer at the fast corner and full activity (`signoff sim`
+flow on the sources of this branch), which d_cosim does not simulate.
 
 The sensor, fccomp, the drivers and the level shifter are drawn (layout/,
 built by `make gds`) and signed off in their own configurations,
