@@ -225,7 +225,9 @@ python3 -m pip install numpy pytest && make steady
 
 The tests of the measurement code and the model, the event-order testbench
 of the sequencer (Icarus, also `make logic`), its testbench against a
-reference model (`make logic-bench`) and its reset test (`make logic-reset`):
+reference model (`make logic-bench`), its reset test (`make logic-reset`) and
+its idle balance around a behavioural flying capacitor (`make logic-idle`,
+whose misses are listed in tests/cases/idle_known_misses.txt):
 
 ```
 python3 -m pip install numpy pytest && make test
