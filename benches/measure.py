@@ -543,14 +543,12 @@ def quiescent(waves, options):
 QUIET_LEVEL_PCT   = 0.3       # VFLY errors inside this band may read either way
 
 
-def idle(waves, options):
-    """Refresh legs at no load, their direction and step, and the drift of VFLY between them.
+def refresh_legs(waves):
+    """Time, VFLY error (% of VBAT/2), pulse starts and refresh legs of a no-load run.
 
     A leg is a refresh command that rises while the other leg's command is
-    low, so the PRECHARGE at reset, which raises both, is no leg. A leg is
-    wrong when it moves VFLY further from VBAT/2 from outside QUIET_LEVEL_PCT.
-    The drift is the steepest slope of the VFLY error in a window from 1 us
-    after a leg to 1 us before the next, with no pulse inside.
+    low, so the PRECHARGE at reset, which raises both, is no leg. Each leg is
+    (rise, fall), with fall None for a leg still on at the end of the run.
     """
     time = vector(waves, "time")
     half_vdd = vector(waves, "v(vdd)") / 2
@@ -561,16 +559,26 @@ def idle(waves, options):
 
     legs = []
     for command, other in ((up, down), (down, up)):
-        rises = rising_crossings(time, command, 0.0)
         falls = falling_crossings(time, command, 0.0)
-        for rise in rises:
+        for rise in rising_crossings(time, command, 0.0):
             if value_at(time, other, rise + 10e-9) > 0.0:
                 continue
             after = falls[falls > rise]
-            if len(after) == 0:
-                continue
-            legs.append((float(rise), float(after[0])))
+            legs.append((float(rise), float(after[0]) if len(after) else None))
     legs.sort()
+    return time, error, pulses, legs
+
+
+def idle(waves, options):
+    """Refresh legs at no load, their direction and step, and the drift of VFLY between them.
+
+    A leg is counted once it has ended. It is wrong when it moves VFLY further
+    from VBAT/2 from outside QUIET_LEVEL_PCT. The drift is the steepest slope
+    of the VFLY error in a window from 1 us after a leg to 1 us before the
+    next, with no pulse inside.
+    """
+    time, error, pulses, legs = refresh_legs(waves)
+    legs = [(rise, fall) for rise, fall in legs if fall is not None]
     if not legs:
         raise WaveformError("the run holds no refresh leg")
 
@@ -596,30 +604,16 @@ def idle(waves, options):
 
 
 def noload(waves, options):
-    """Largest VFLY and VOUT errors of a no-load run, and its refresh legs and pulses.
-
-    The errors are taken over the run from --start on. A leg is a rise of
-    one refresh command while the other is low, as in idle.
-    """
-    time = vector(waves, "time")
+    """Largest VFLY and VOUT errors of a no-load run, and its refresh legs and pulses, from --start on."""
+    time, error, pulses, legs = refresh_legs(waves)
     if options.start >= time[-1]:
         raise WaveformError(f"the window start {options.start:.3g} s is not inside the run")
-    half_vdd = vector(waves, "v(vdd)") / 2
-    error = (flying_voltage(waves) / (vector(waves, "v(vbat)") / 2) - 1.0) * 100.0
     output = (vector(waves, "v(vout)") / options.vout - 1.0) * 100.0
     window = time >= options.start
-    up = vector(waves, "v(xdut.preu)") - half_vdd
-    down = vector(waves, "v(xdut.pred)") - half_vdd
-    legs = 0
-    for command, other in ((up, down), (down, up)):
-        for rise in rising_crossings(time, command, 0.0):
-            if rise >= options.start and value_at(time, other, rise + 10e-9) <= 0.0:
-                legs += 1
-    pulses = rising_crossings(time, vector(waves, "v(xdut.tonstart)") - half_vdd, 0.0)
     return {"vfly_err_max_pct": float(np.max(np.abs(error[window]))),
             "vfly_err_end_pct": float(abs(error[-1])),
             "vout_err_max_pct": float(np.max(np.abs(output[window]))),
-            "legs": float(legs),
+            "legs": float(sum(rise >= options.start for rise, _ in legs)),
             "pulses": float(np.count_nonzero(pulses >= options.start))}
 
 
