@@ -97,7 +97,7 @@ def run_slip(old, new):
     """True when the measurement tests fail on a copy of the project with the slip applied."""
     with tempfile.TemporaryDirectory() as folder:
         copy = pathlib.Path(folder)
-        for folder_name in ("benches", "spice"):
+        for folder_name in ("benches", "spice", "model"):
             shutil.copytree(ROOT / folder_name, copy / folder_name)
         shutil.copytree(ROOT / "tests", copy / "tests", ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
         target = copy / "benches" / "measure.py"
