@@ -190,7 +190,8 @@ The benches connect VBAT, TOP, BOT and LX to the battery, the flying
 capacitor and the coil with no series inductance. With 1 nH and 50 mohm on
 each of the four, the VBAT connection rings with the stage at the S1 turn-on,
 and M3 blocks 2.15 V at tt and 3.3 V in steady state against 1.82 V with
-ideal connections, and 2.19 V in start-up (schematic).
+ideal connections, and 2.19 V in start-up (schematic, in runs with the
+connections added that are not part of signoff/alt3lvl.toml).
 
 The four locked corners are given in the table below. Each pairs the
 transistor corner with the resistor and capacitor corner of the same sense.
@@ -332,7 +333,8 @@ corners at 2.5 V and 3.3 V), alt3lvl_zerokill ends the zero state before the
 drawn sensor's SIGN has risen, M2 opens with 7 mA to 33 mA in the coil, and
 the efficiency at ss_hot and 3.3 V is 66.3 % (87.9 % on the schematics). M1
 then blocks up to 2.31 V at 3.3 V (ff_cold, ss_cold, ss_hot) in steady
-state, over the load step and at the first start-up pulse.
+state, over the load step and at the first start-up pulse. These runs are
+not part of signoff/alt3lvl.toml and were not repeated in its CI.
 
 The own rows of the power-up path and of no load give the figures below
 (`signoff sim` on the sources of this datasheet, schematic). The no-load rows

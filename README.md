@@ -159,6 +159,8 @@ as its schematic), and M1 blocks up to 2.31 V from drain to source at 3.3 V
 first start-up pulse, while the damper's pfet sees up to 2.45 V from LX to
 its well. The zero-kill bench and every whole-converter bench use the
 schematic sensor, so none of the runs of signoff/alt3lvl.toml shows this.
+The runs on the extracted core are not part of signoff/alt3lvl.toml and were
+not repeated in its CI.
 
 | Cell | Row | Figure | Limit |
 |---|---|---|---|
