@@ -168,7 +168,7 @@ are those of the benches.
      - at most 11 V/ms, before or after VDD
      - 11 V/ms
    * - Load
-     - 0 to 2 mA
+     - 0 to 2 mA; at no load at fast transistors and 70 C the output rises out of its band (open item noload_vout)
      - 0, 20 uA (model), 1 mA, 0.1 mA to 2 mA step
    * - Coil
      - 4.7 uH, Q of 20 at 1 MHz
@@ -381,6 +381,8 @@ its best figure. The main ones are the stress rows on the drivers' stack
 nodes, the model's pulse deck, the fccomp threshold over mismatch (0.87 % of
 VBAT/2 at 3 sigma against 0.5 %), the extracted core, on which the zero-state
 kill ends the zero state before the drawn sensor reports and the efficiency
-row (ss_hot, 3.3 V) and the stress rows on M1 fail, the output's rise at no
-load at the fast hot corner (about 8 mV/ms), the error budget, and this
+row (ss_hot, 3.3 V) and the stress rows on M1 fail, the output at no load
+at fast transistors and 70 C, which leaves the 1.0 V +-3 % band because it
+rises by about 8 mV/ms with no pulse or load to take the charge back, the
+error budget, and this
 datasheet's plots from a CI run (benches/plots.py, make plots).

@@ -497,6 +497,12 @@ commit 22c015a where it is named.
      - blocking
      - Open.
      - extracted_core in signoff/pending.
+   * - V1
+     - No load at ff and 70 C: VOUT rises about 8 mV/ms and leaves its
+       band.
+     - blocking
+     - Open; stated in the datasheet's load range.
+     - noload_vout in signoff/pending.
 
 6 Planted faults
 ================

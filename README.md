@@ -106,7 +106,8 @@ note 49). Its largest VFLY error is 2.13 % at tt, 3.36 % at ss_cold, 3.31 % at
 ss_hot and 1.36 % at ff_cold at 3.3 V (row idle_hold), and 1.68 % and 2.26 % at
 ff and 70 C at 2.5 V and 3.3 V (row noload_vfly_hot), from `signoff sim`
 noload on the sources of this branch (schematic). At ff, 70 C and 3.3 V the
-output rises by about 8 mV/ms over the run (open item noload_vout).
+output leaves the 1.0 V +-3 % band at no load, because it rises by about
+8 mV/ms with no pulse or load to take the charge back (open item noload_vout).
 
 Every other whole-converter bench keeps the sequencer in d_cosim and leaves
 its power out. At 1 mA the idle logic's 2.67 uW is about 0.22 points of
