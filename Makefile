@@ -17,7 +17,7 @@ GDS     := $(BUILD)/gds
 all: cosim gds
 
 cosim: $(COSIM)/alt3lvl_seq.vvp $(COSIM)/alt3lvl_seq_settled.vvp $(COSIM)/alt3lvl_seq_precharged.vvp \
-       $(COSIM)/alt3lvl_seq_refresh.vvp
+       $(COSIM)/alt3lvl_seq_refresh.vvp $(COSIM)/quiescent_legs.vvp
 
 $(COSIM)/alt3lvl_seq.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
@@ -33,6 +33,10 @@ $(COSIM)/alt3lvl_seq_precharged.vvp: $(RTL) | $(COSIM)
 # The idle balance bench loads a settled build with a short refresh count.
 $(COSIM)/alt3lvl_seq_refresh.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -DSETTLED -DREFRESH_SHORT -o $@ $(RTL)
+
+# The quiescent bench counts the legs of the shipped logic with this build.
+$(COSIM)/quiescent_legs.vvp: benches/quiescent_legs.sv rtl/alt3lvl_seq.sv | $(COSIM)
+	$(IVERILOG) -g2012 -o $@ benches/quiescent_legs.sv rtl/alt3lvl_seq.sv
 
 $(COSIM):
 	mkdir -p $@
@@ -140,7 +144,7 @@ mutants:
 SEQMAP := $(BUILD)/seqmap
 YOSYS  ?= yosys
 
-.PHONY: seqmap
+.PHONY: seqmap seqcells
 
 seqmap: $(SEQMAP)/alt3lvl_seq.spice $(SEQMAP)/alt3lvl_seq_settled.spice
 
@@ -151,6 +155,15 @@ $(SEQMAP)/alt3lvl_seq.spice: rtl/alt3lvl_seq.sv flow/seqmap.tcl flow/alt3lvl_seq
 $(SEQMAP)/alt3lvl_seq_settled.spice: rtl/alt3lvl_seq.sv flow/seqmap.tcl flow/alt3lvl_seq.sdc | $(SEQMAP)
 	SEQ_ROOT=$(CURDIR) SEQMAP_OUT=$(CURDIR)/$@ SEQMAP_PARAMS="PRECHARGE_CYCLES=2 SOFT_PULSES=1" \
 	  $(YOSYS) -q -l $(SEQMAP)/alt3lvl_seq_settled.log -c flow/seqmap.tcl
+
+# Cells of the settled-start mapping extracted from their layouts, with the
+# testbench's buf_2
+SEQCELLS_EXTRA := sky130_fd_sc_hd__buf_2
+
+seqcells: $(SEQMAP)/cells_extracted.spice
+
+$(SEQMAP)/cells_extracted.spice: $(SEQMAP)/alt3lvl_seq_settled.spice flow/seqcells.py flow/seqcells.tcl
+	$(PYTHON) flow/seqcells.py $< --extra $(SEQCELLS_EXTRA) --output $@
 
 $(SEQMAP):
 	mkdir -p $@

@@ -249,15 +249,21 @@ At no load, 32 cycles without an fccomp strobe start an idle check: one
 fccomp strobe, which also reads VBAT-good, and at most one precharge leg
 toward VBAT/2 for one clock period. A drift is seen when a reading differs
 from the previous one with no leg or pulse between them, and is kept for
-4096 cycles. The check turns on a leg when its reading lies on the side that
-the kept drift moves VFLY away from, or when 4096 cycles have passed without
-a leg or a pulse. After reset the drift is taken as rising, because M0's off
-current into TOP is the one leakage that can outrun a leg (about 29 %/ms of
-VBAT/2 at ff, 70 C and 3.3 V). Under that drift VFLY stays between one leg
-below VBAT/2 and one check's drift above it. A falling drift is answered
-only by the 4096-cycle timer until one has been seen, so from reset the
-refresh holds VFLY against falling drifts of about 0.2 %/ms. The steepest
-falling drift of the no-load runs is 0.07 %/ms, at ss_cold.
+32 768 cycles. The check turns on a leg when its reading lies on the side
+that the kept drift moves VFLY away from. While no drift is kept, it turns
+on a leg at any reading once 4096 cycles have passed without a leg or a
+pulse. After reset the drift is taken as rising and kept for 4096 cycles,
+because M0's off current into TOP is the one leakage that can outrun a leg
+(about 29 %/ms of VBAT/2 at ff, 70 C and 3.3 V). Under that drift VFLY stays
+between one leg below VBAT/2 and one check's drift above it. A falling
+drift is answered only by the 4096-cycle timer until one has been seen, so
+from reset the refresh holds VFLY against falling drifts of about
+0.2 %/ms. A kept drift that reverses is answered only once it has been
+forgotten, up to 32 768 cycles later. The steepest falling drift of the
+no-load runs is 0.07 %/ms, at ss_cold. The idle timers count ticks of 32
+cycles, and they and every state bit but the decision flag sit on gated
+clocks, so that idle in RUN only 13 of the sequencer's 96 flops are clocked
+every cycle.
 
 6 Electrical characteristics
 ============================
@@ -301,10 +307,10 @@ prints the same table in its log.
      - within 5 %
      - 2.79 % to 3.72 %
      - schematic
-   * - quiescent
+   * - quiescent, quiescent_noload
      - at most 6 uW
-     - 5.25 uW (2.58 uW converter, 2.67 uW mapped sequencer)
-     - schematic and kit cell netlists, `signoff sim` quiescent at tt on the sources of this datasheet
+     - 5.58 uW (2.48 uW converter with its checks, 2.30 uW mapped sequencer, 0.80 uW refresh legs)
+     - converter on the schematic, sequencer on the kit's extracted cells with wire loads, legs at the rate of the RTL, `signoff sim` quiescent at tt on the sources of this datasheet
    * - sensor_sign, sensor_sign_mismatch
      - at most 5 mA
      - 0.47 mA to 0.55 mA; 0.08 mA to 4.27 mA in 30 samples
@@ -323,7 +329,7 @@ prints the same table in its log.
      - RTL in Icarus
    * - flow_route, flow_slack_slow, flow_slack_fast
      - 0, at least 0 ns
-     - 0 violations, 0.64 ns, 0.27 ns
+     - 0 violations, 0.58 ns, 0.27 ns
      - OpenROAD flow on the sources of this datasheet (`make flow`)
 
 Every whole-converter figure above comes from the schematic of every cell.

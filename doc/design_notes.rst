@@ -961,3 +961,94 @@ At no load the output still rises while VFLY is held. At ff, 70 C and 3.3 V
 VOUT rose by about 8 mV/ms in the noload run, from leakage into LX and VOUT
 that no pulse or load takes back. The run ends at 1.0106 V, and a longer
 idle period is not simulated (open item noload_vout).
+
+50 The idle operation drew more than the quiescent limit
+========================================================
+
+The quiescent figure of note 48, after the idle checks of note 49, left out
+three parts of the idle operation: the refresh legs, because no leg fell in
+its window, the sequencer's switching at a check, because its logic window
+ended before the first check, and the junction areas and wiring of the
+sequencer's cells, because the kit's schematic cell netlists carry neither.
+Counted together, the no-load power at tt and 3.0 V was 8.92 uW against the
+6 uW limit (runs outside signoff/alt3lvl.toml: the converter over two check
+periods, the mapped sequencer on the kit's cells extracted from their
+layouts over one check period, and the legs at the rate of the RTL around a
+behavioural flying capacitor). The bench had given 5.25 uW.
+
+Three causes added up. Each check strobed fccomp twice: a check that began
+at a rising edge ended at the falling edge, the check counter was cleared
+only at the next rising edge, and that edge started a second check at once.
+The quiet and drift timers counted every clock cycle in 24 flops on the
+free clock, beside the 62 flops of the dual-edge state, so idle in RUN
+every one of the mapping's 96 flops was clocked in every cycle. The quiet timer
+turned on a leg 4096 cycles after the last one whatever the drift, and with
+a drift too slow to cross VBAT/2 within that time the legs alternated up
+and down. Each leg up draws its charge from the battery (7.6 nJ at 3.0 V),
+and the next leg down throws it away.
+
+The sequencer now clears the check counter for a strobe caught at the
+falling edge before it can start another check, so each check strobes
+fccomp once. Every bit of the state but the decision flag sits on a gated
+clock in each bank: a latch, open while the clock rests before the bank's
+active edge, holds the bank's enable, which is set only when the bank's
+next value differs from the present one, so the gated bank keeps exactly
+the value that the free bank would load. The quiet and drift timers count
+ticks of a free-running prescaler of 32 cycles on a third gated clock. Idle
+in RUN, 13 flops are clocked every cycle: the two copies of the decision
+flag, the check counter, the prescaler and the flop that catches a strobe
+at the falling edge. The mapping holds 96 flops and three latches. A seen
+drift is now kept for 32 768 cycles, the drift taken at reset for 4096,
+and the quiet timer turns on a leg only while no drift is kept, so a drift
+between about 0.05 %/ms and the fastest one no longer draws alternating
+legs (make logic-idle and the leg-rate runs of benches/quiescent_legs.sv).
+In the OpenROAD flow the gates' latches borrow time up to the edge that
+closes them, and STA gives such a path a slack of 0, so the flow's setup
+slack is taken over the other endpoints. The clock gating checks hold
+96 ns at the slow corner.
+
+The quiescent bench now gives the figure of the whole idle operation. It
+runs the converter at no load with the shipped counts and takes its power
+over whole check periods without a leg (battery and VDD less the change of
+stored energy), with the base power between checks, the energy of a check
+and the drift of VFLY. A second converter run, with the short counts that
+give a leg at every check, gives the energy and step of a leg each way.
+benches/quiescent_legs.sv runs the shipped RTL in Icarus for 1 s at no
+load around a flying capacitor with that drift and those steps, and counts
+the checks and the legs. The mapped sequencer runs on the kit's cells
+extracted by Magic (make seqcells, flow/seqcells.py), capacitance only, with
+every transistor's junction areas, and with a wire load on every net: the
+kit Liberty's default wire load length for the net's fanout on first metal
+at the OpenROAD platform's capacitance per um. Its power is taken over its
+check period in RUN that ends 1.75 us after its first check and holds that
+check, with FCHIGH low and no leg, and one tick of the idle timers. The figure is the converter's power, the sequencer's, and each
+leg's energy at its rate.
+
+At tt and 3.0 V the bench gives 5.58 uW (`signoff sim` quiescent on the
+sources of this branch, converter on the schematic of every cell): 2.48 uW
+for the converter over its check periods, a base of 1.31 uW and 44.8 pJ
+for each check every 32 us, 2.30 uW for the sequencer and 0.80 uW for the
+legs. VFLY drifts by 0.015 %/ms there, the leakage into TOP less the charge
+that each check's sampling takes from it. That is too slow to cross VBAT/2
+between quiet legs, so the legs still alternate, 106 up and 111 down a
+second, and the legs up (7.56 nJ each) make the 0.80 uW. In the
+sequencer's power by period, the period of the check takes about 6.5 pJ,
+the idle periods 1.9 pJ to 2.2 pJ, and the two periods before the check,
+where the idle timers take their tick, 3.4 pJ to 3.7 pJ. An earlier run of
+the bench, whose logic window ran from the first check to the second and
+took 3689 s of analysis time, gave 2.28 uW for the sequencer and 5.56 uW in
+all; the window that ends 1.75 us after the first check gives 2.30 uW on
+the same waveforms and half the run. The noload bench gives the same VFLY
+figures as before the change (2.26 % and 1.68 % at ff and 70 C at 3.3 V and
+2.5 V, and 2.13 %, 3.36 %, 3.31 % and 1.36 % at tt, ss_cold, ss_hot and
+ff_cold at 3.3 V, `signoff sim` noload, schematic).
+
+At the drifts of the leg-rate runs (0.5 s of benches/quiescent_legs.sv each,
+legs of 1.69 % and 1.74 %), the legs no longer alternate at 0.11 %/ms and
+0.3 %/ms (31 and 86 legs down, none up) or at -0.07 %/ms and -0.2 %/ms (20
+and 60 legs up, none down), where the sequencer before this change gave 60,
+29, 52 and 40 legs the other way. At 0.05 %/ms about 40 % fewer legs go up,
+and at 0.015 %/ms the legs are as before. A drift that reverses once it has
+been seen is now answered only when it is forgotten, up to 32 768 cycles
+later. make logic-idle misses the same cases as before but one, the case
+of 40 %/ms from VBAT/2 with a leg of 1.3 % after a pulse, which now holds.

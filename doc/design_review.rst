@@ -163,8 +163,8 @@ covers it now.
      - An idle check after 32 cycles without an fccomp strobe: one strobe,
        then at most one precharge leg toward VBAT/2 for one clock period,
        each leg on its own command, when the reading lies on the side that
-       a seen drift moves VFLY away from or after 4096 cycles without a leg
-       or pulse (note 49).
+       a kept drift moves VFLY away from, or with no drift kept after 4096
+       cycles without a leg or pulse (notes 49 and 50).
      - Own rows idle_hold (noload bench, every corner, 3.3 V),
        noload_vfly_hot (ff, 70 C), idle_wrong_legs and idle_legs (idle
        bench), the idle cases of logic_bench and make logic-idle.
@@ -497,6 +497,13 @@ commit 22c015a where it is named.
      - blocking
      - Open.
      - extracted_core in signoff/pending.
+   * - Q1
+     - Quiescent left out legs, the check's logic and the cells' junctions
+       and wiring: 8.92 uW.
+     - blocking
+     - One strobe per check, gated clocks, ticked timers, quiet legs only
+       with no drift kept (note 50).
+     - quiescent_noload 5.58 uW.
    * - V1
      - No load at ff and 70 C: VOUT rises about 8 mV/ms and leaves its
        band.

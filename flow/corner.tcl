@@ -14,8 +14,16 @@ check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 
-set setup [sta::worst_slack_cmd max]
-set hold  [sta::worst_slack_cmd min]
+# The clock gates' latches borrow up to the edge that closes them, and a path
+# that borrows shows a slack of 0. Its margin is the clock gating check at the
+# gate that follows, so setup is taken over the other endpoints.
+set setup 1.0e30
+foreach path [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
+  if {![$path is_latch_check]} {
+    set setup [expr {min($setup, [$path slack])}]
+  }
+}
+set hold [sta::worst_slack_cmd min]
 puts [format "corner setup_ns = %.4f" [sta::time_sta_ui $setup]]
 puts [format "corner hold_ns = %.4f" [sta::time_sta_ui $hold]]
 

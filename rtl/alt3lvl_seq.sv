@@ -5,12 +5,14 @@
 `timescale 1ns / 1ps
 
 module alt3lvl_seq #(
-    parameter int PRECHARGE_CYCLES = 500,
-    parameter int SOFT_PULSES      = 64,
-    parameter int ZERO_EDGES       = 6,
-    parameter int CHECK_CYCLES     = 32,
-    parameter int REFRESH_CYCLES   = 4096,
-    parameter int DRIFT_CYCLES     = 4096
+    parameter int PRECHARGE_CYCLES   = 500,
+    parameter int SOFT_PULSES        = 64,
+    parameter int ZERO_EDGES         = 6,
+    parameter int CHECK_CYCLES       = 32,
+    parameter int TICK_CYCLES        = 32,
+    parameter int REFRESH_CYCLES     = 4096,
+    parameter int DRIFT_CYCLES       = 32768,
+    parameter int RESET_DRIFT_CYCLES = 4096
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -127,18 +129,44 @@ module alt3lvl_seq #(
   // At no load fccomp is strobed only by a decision with VOUT low, so nothing
   // would hold VFLY against leakage. After CHECK_CYCLES without an fccomp
   // strobe, an idle check strobes it once and may turn on one precharge leg.
-  // A leg follows a reading on the side that the last seen drift moves VFLY
-  // away from, or any reading after REFRESH_CYCLES without a leg or a pulse.
-  // A drift is seen when a reading changes with no leg or pulse since the
-  // last one, and is forgotten DRIFT_CYCLES later. The timers count on the
-  // rising edge only, to keep their flops out of the dual-edge register, and
-  // restart on a toggle of the state's marks, which either edge can flip.
+  // A leg follows a reading on the side that the known drift moves VFLY away
+  // from. With no drift known, it follows any reading after REFRESH_CYCLES
+  // without a leg or a pulse. A drift is seen when a reading changes with no
+  // leg or pulse since the last one, and is known for DRIFT_CYCLES. The drift
+  // taken at reset is known for RESET_DRIFT_CYCLES. Each timer is due after
+  // its last whole tick, so up to one tick early.
+  //
+  // The quiet and drift timers count ticks of TICK_CYCLES and sit on a gated
+  // clock, so between ticks only the check counter and the prescaler run.
+  // They count on the rising edge only and restart on a toggle of the
+  // state's marks, which either edge can flip.
 
-  logic [$clog2(CHECK_CYCLES)-1:0]   idle_cycles;
-  logic [$clog2(REFRESH_CYCLES)-1:0] quiet_cycles;
-  logic [$clog2(DRIFT_CYCLES)-1:0]   drift_cycles;
-  logic                              strobed_fall, push_seen, drift_seen;
-  logic                              quiet_due, drift_known;
+  localparam int QUIET_TICKS       = REFRESH_CYCLES / TICK_CYCLES;
+  localparam int DRIFT_TICKS       = DRIFT_CYCLES / TICK_CYCLES;
+  localparam int RESET_DRIFT_TICKS = RESET_DRIFT_CYCLES / TICK_CYCLES;
+  localparam int TIMER_BITS        = $clog2((DRIFT_TICKS > QUIET_TICKS ? DRIFT_TICKS : QUIET_TICKS) + 1);
+
+  typedef struct packed {
+    logic [TIMER_BITS-1:0] quiet;
+    logic [TIMER_BITS-1:0] drift;
+    logic                  push_seen;
+    logic                  drift_seen;
+  } timers_t;
+
+  if (QUIET_TICKS < 1 || DRIFT_TICKS < RESET_DRIFT_TICKS || RESET_DRIFT_TICKS < 0 ||
+      REFRESH_CYCLES % TICK_CYCLES != 0 || DRIFT_CYCLES % TICK_CYCLES != 0 || RESET_DRIFT_CYCLES % TICK_CYCLES != 0)
+    begin : bad_counts
+    $error("alt3lvl_seq: idle counts must be whole ticks, with the reset drift within DRIFT_CYCLES");
+  end
+
+  localparam logic [TIMER_BITS-1:0] DRIFT_RESET = TIMER_BITS'(DRIFT_TICKS - RESET_DRIFT_TICKS);
+  localparam timers_t TIMERS_RESET = {TIMER_BITS'(0), DRIFT_RESET, 1'b0, 1'b0};
+
+  logic [$clog2(CHECK_CYCLES)-1:0] idle_cycles;
+  logic [$clog2(TICK_CYCLES)-1:0]  prescale;
+  timers_t                         timers, timers_next;
+  logic                            tick, strobed_fall, quiet_due, drift_known;
+  logic                            timers_clock;
 
   // A strobe that ends at a falling edge is caught there.
   always_ff @(negedge clk or negedge rst_n)
@@ -151,34 +179,62 @@ module alt3lvl_seq #(
     else if (!refresh_due) idle_cycles <= idle_cycles + 1'b1;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      quiet_cycles <= '0;
-      push_seen    <= 1'b0;
-    end else begin
-      push_seen <= state.push_mark;
-      if (state.mode == PRECHARGE || state.push_mark != push_seen) quiet_cycles <= '0;
-      else if (!quiet_due) quiet_cycles <= quiet_cycles + 1'b1;
-    end
+    if (!rst_n) prescale <= '0;
+    else if (tick) prescale <= '0;
+    else prescale <= prescale + 1'b1;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      drift_cycles <= '0;
-      drift_seen   <= 1'b0;
-    end else begin
-      drift_seen <= state.drift_mark;
-      if (state.mode == PRECHARGE || state.drift_mark != drift_seen) drift_cycles <= '0;
-      else if (drift_known) drift_cycles <= drift_cycles + 1'b1;
-    end
+  assign tick = prescale == TICK_CYCLES - 1;
 
-  assign refresh_due = idle_cycles == CHECK_CYCLES - 1;
-  assign quiet_due   = quiet_cycles == REFRESH_CYCLES - 1;
-  assign drift_known = drift_cycles != DRIFT_CYCLES - 1;
+  always_comb begin
+    timers_next            = timers;
+    timers_next.push_seen  = state.push_mark;
+    timers_next.drift_seen = state.drift_mark;
+    if (state.mode == PRECHARGE || state.push_mark != timers.push_seen) timers_next.quiet = '0;
+    else if (tick && !quiet_due) timers_next.quiet = timers.quiet + 1'b1;
+    if (state.mode == PRECHARGE) timers_next.drift = DRIFT_RESET;
+    else if (state.drift_mark != timers.drift_seen) timers_next.drift = '0;
+    else if (tick && drift_known) timers_next.drift = timers.drift + 1'b1;
+  end
+
+  alt3lvl_seq_gate #(.FALLING(1'b0)) timers_gate (
+      .clk   (clk),
+      .enable(timers_next != timers),
+      .gated (timers_clock)
+  );
+
+  always_ff @(posedge timers_clock or negedge rst_n)
+    if (!rst_n) timers <= TIMERS_RESET;
+    else timers <= timers_next;
+
+  // A strobe caught at the last falling edge has not yet cleared the count,
+  // and must not let a check that ended there start a second one.
+  assign refresh_due = idle_cycles == CHECK_CYCLES - 1 && !strobed_fall;
+  assign quiet_due   = timers.quiet == QUIET_TICKS;
+  assign drift_known = timers.drift != DRIFT_TICKS;
 
   // ----------------------------------------------------------------------------
   // Decisions at both clock edges
   // ----------------------------------------------------------------------------
+  // Every signal that a decision reads is an argument, so that the continuous
+  // assignments below follow each of them.
 
-  function automatic state_t next_state(state_t now, logic rising);
+  typedef struct packed {
+    logic vbat_good;
+    logic reg_high;
+    logic fc_high;
+    logic refresh_due;
+    logic quiet_due;
+    logic drift_known;
+    logic ton_seen;
+    logic pos_seen;
+    logic stage_done;
+  } seen_t;
+
+  seen_t seen;
+
+  assign seen = {vbat_good, reg_high, fc_high, refresh_due, quiet_due, drift_known, ton_seen, pos_seen, stage_done};
+
+  function automatic state_t next_state(state_t now, logic rising, seen_t seen);
     state_t next = now;
     logic   crossed, leg;
 
@@ -194,7 +250,7 @@ module alt3lvl_seq #(
       // clears it. Readings are tested for a good level, so an unknown one
       // counts as low.
       if (rising) begin
-        if (vbat_good) begin
+        if (seen.vbat_good) begin
           if (now.count == '0) next.bad = 1'b0;
           if (now.count + 10'd1 >= PRECHARGE_CYCLES) begin
             next.mode  = SOFT;
@@ -213,9 +269,9 @@ module alt3lvl_seq #(
     // readings in a row return to PRECHARGE, so one wrong comparator decision
     // does not restart the converter.
     next.pre_strobe = 1'b0;
-    if ((now.decided && reg_high) || now.refresh == REFRESH_STROBE) begin
+    if ((now.decided && seen.reg_high) || now.refresh == REFRESH_STROBE) begin
       next.bad = 1'b1;
-      if (vbat_good) next.bad = 1'b0;
+      if (seen.vbat_good) next.bad = 1'b0;
       else if (now.bad) begin
         next.mode    = PRECHARGE;
         next.count   = '0;
@@ -231,17 +287,18 @@ module alt3lvl_seq #(
     // start, so no pulse or decision is running.
     case (now.refresh)
       REFRESH_STROBE: begin
-        crossed = !now.pushed && fc_high != now.fc_last;
+        crossed = !now.pushed && seen.fc_high != now.fc_last;
         if (crossed) begin
-          next.drift_up   = fc_high;
+          next.drift_up   = seen.fc_high;
           next.drift_mark = !now.drift_mark;
         end
-        leg          = quiet_due || ((crossed || drift_known) && next.drift_up == fc_high);
-        next.fc_last = fc_high;
+        leg          = (seen.quiet_due && !seen.drift_known) ||
+                       ((crossed || seen.drift_known) && next.drift_up == seen.fc_high);
+        next.fc_last = seen.fc_high;
         next.pushed  = leg;
         if (leg) begin
           next.refresh   = REFRESH_LEG;
-          next.leg_up    = !fc_high;
+          next.leg_up    = !seen.fc_high;
           next.push_mark = !now.push_mark;
         end else next.refresh = REFRESH_NONE;
         return next;
@@ -256,14 +313,14 @@ module alt3lvl_seq #(
       end
       default: ;
     endcase
-    if (!now.pulse && !now.decided && refresh_due) begin
+    if (!now.pulse && !now.decided && seen.refresh_due) begin
       next.refresh = REFRESH_STROBE;
       return next;
     end
 
     // The longest on-time is shorter than a half period, so an on-time still
     // running at the next edge has lost its end and is cut there.
-    if (now.pulse && !ton_seen && !now.ton_cut) begin
+    if (now.pulse && !seen.ton_seen && !now.ton_cut) begin
       next.ton_cut = 1'b1;
       return next;
     end
@@ -273,8 +330,8 @@ module alt3lvl_seq #(
     // which outlast the zero state of the first soft-start pulse into an empty
     // output (about 1.6 us at ss and 3.3 V, 2.33 us for a lossless LC). Either
     // end keeps the sign, restarts soft start and raises zero_timeout.
-    if (now.pulse && !stage_done) begin
-      if (!pos_seen || now.zero_edges + 3'd1 >= ZERO_EDGES) begin
+    if (now.pulse && !seen.stage_done) begin
+      if (!seen.pos_seen || now.zero_edges + 3'd1 >= ZERO_EDGES) begin
         next.pulse   = 1'b0;
         next.decided = 1'b0;
         next.mode    = SOFT;
@@ -286,20 +343,20 @@ module alt3lvl_seq #(
 
     if (now.pulse) begin
       next.pulse = 1'b0;
-      if (pos_seen) next.sign = 1'b1;
+      if (seen.pos_seen) next.sign = 1'b1;
     end
 
     if (!now.decided) next.decided = 1'b1;
     else begin
       next.decided = 1'b0;
-      if (reg_high) begin
+      if (seen.reg_high) begin
         next.pulse      = 1'b1;
         next.ton_cut    = 1'b0;
         next.zero_edges = '0;
-        next.half_s2    = fc_high ^ next.sign;
+        next.half_s2    = seen.fc_high ^ next.sign;
 
         // A pulse moves VFLY toward VBAT/2 as a leg does.
-        next.fc_last   = fc_high;
+        next.fc_last   = seen.fc_high;
         next.pushed    = 1'b1;
         next.push_mark = !now.push_mark;
 
@@ -321,16 +378,50 @@ module alt3lvl_seq #(
 
   // Dual-edge register: the state is the XOR of a rising-edge and a
   // falling-edge bank, so only one bank changes at each edge and the state
-  // never glitches.
+  // never glitches. Idle in RUN only the decision flag moves, so every other
+  // bit sits on a clock that is gated off unless its next value differs.
+
+  // The decision flag alone, in the field order of RESET_STATE
+  localparam state_t FAST = {2'd0, 10'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 1'b0,
+                             2'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
+
+  state_t next_rise, next_fall, rise_fast, rise_slow, fall_fast, fall_slow;
+  logic   rise_clock, fall_clock;
+
+  assign next_rise = next_state(state, 1'b1, seen);
+  assign next_fall = next_state(state, 1'b0, seen);
+
+  alt3lvl_seq_gate #(.FALLING(1'b0)) rise_gate (
+      .clk   (clk),
+      .enable(|((next_rise ^ state) & ~FAST)),
+      .gated (rise_clock)
+  );
+
+  alt3lvl_seq_gate #(.FALLING(1'b1)) fall_gate (
+      .clk   (clk),
+      .enable(|((next_fall ^ state) & ~FAST)),
+      .gated (fall_clock)
+  );
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) state_rise <= RESET_STATE;
-    else state_rise <= next_state(state, 1'b1) ^ state_fall;
+    if (!rst_n) rise_fast <= RESET_STATE & FAST;
+    else rise_fast <= (next_rise ^ state_fall) & FAST;
+
+  always_ff @(posedge rise_clock or negedge rst_n)
+    if (!rst_n) rise_slow <= RESET_STATE & ~FAST;
+    else rise_slow <= (next_rise ^ state_fall) & ~FAST;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) state_fall <= '0;
-    else state_fall <= next_state(state, 1'b0) ^ state_rise;
+    if (!rst_n) fall_fast <= '0;
+    else fall_fast <= (next_fall ^ state_rise) & FAST;
 
-  assign state = state_rise ^ state_fall;
+  always_ff @(negedge fall_clock or negedge rst_n)
+    if (!rst_n) fall_slow <= '0;
+    else fall_slow <= (next_fall ^ state_rise) & ~FAST;
+
+  assign state_rise = rise_fast | rise_slow;
+  assign state_fall = fall_fast | fall_slow;
+  assign state      = state_rise ^ state_fall;
 
   // ----------------------------------------------------------------------------
   // Commands
@@ -358,5 +449,30 @@ module alt3lvl_seq #(
   assign reg_strobe   = running && state.decided;
   assign fc_strobe    = running ? (state.decided && reg_high) || state.refresh == REFRESH_STROBE : state.pre_strobe;
   assign zero_timeout = state.timeout;
+
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+// The latch is open while the clock rests before the active edge, so the
+// gated clock can neither glitch nor clip a pulse. FALLING gates a clock for
+// falling-edge flops, which rests high.
+
+module alt3lvl_seq_gate #(
+    parameter bit FALLING = 1'b0
+) (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+  logic held;
+
+  always_latch
+    if (clk == FALLING) held <= enable;
+
+  assign gated = FALLING ? clk | !held : clk & held;
 
 endmodule

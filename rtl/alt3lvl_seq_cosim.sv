@@ -27,22 +27,28 @@ module alt3lvl_seq_cosim (
 
 `ifdef REFRESH_SHORT
   // The idle balance bench gives every check a leg, every 16 cycles, so that
-  // a run of 120 us holds several.
-  localparam int CHECK_CYCLES   = 16;
-  localparam int REFRESH_CYCLES = 16;
-  localparam int DRIFT_CYCLES   = 16;
+  // a run of 120 us holds several. No drift is ever known there.
+  localparam int CHECK_CYCLES       = 16;
+  localparam int TICK_CYCLES        = 16;
+  localparam int REFRESH_CYCLES     = 16;
+  localparam int DRIFT_CYCLES       = 0;
+  localparam int RESET_DRIFT_CYCLES = 0;
 `else
-  localparam int CHECK_CYCLES   = 32;
-  localparam int REFRESH_CYCLES = 4096;
-  localparam int DRIFT_CYCLES   = 4096;
+  localparam int CHECK_CYCLES       = 32;
+  localparam int TICK_CYCLES        = 32;
+  localparam int REFRESH_CYCLES     = 4096;
+  localparam int DRIFT_CYCLES       = 32768;
+  localparam int RESET_DRIFT_CYCLES = 4096;
 `endif
 
   alt3lvl_seq #(
-      .PRECHARGE_CYCLES(PRECHARGE_CYCLES),
-      .SOFT_PULSES     (SOFT_PULSES),
-      .CHECK_CYCLES    (CHECK_CYCLES),
-      .REFRESH_CYCLES  (REFRESH_CYCLES),
-      .DRIFT_CYCLES    (DRIFT_CYCLES)
+      .PRECHARGE_CYCLES  (PRECHARGE_CYCLES),
+      .SOFT_PULSES       (SOFT_PULSES),
+      .CHECK_CYCLES      (CHECK_CYCLES),
+      .TICK_CYCLES       (TICK_CYCLES),
+      .REFRESH_CYCLES    (REFRESH_CYCLES),
+      .DRIFT_CYCLES      (DRIFT_CYCLES),
+      .RESET_DRIFT_CYCLES(RESET_DRIFT_CYCLES)
   ) sequencer (
       .clk         (in_bits[7]),
       .rst_n       (in_bits[6]),

@@ -16,7 +16,7 @@ SUPPLY = 1.8
 # ----------------------------------------------------------------------------
 
 def idle_waves(periods=6, points_per_period=200):
-    """A mapped run idle in RUN from 0 s: reg_strobe high in the first half of each period."""
+    """A mapped run idle in RUN from 0 s: reg_strobe high in the first half of each period, one check at 1.3 us."""
     time = np.linspace(0, periods * 1e-6, periods * points_per_period + 1)
     waves = {"time": time}
     for name in quiescent.IDLE_LOW:
@@ -25,6 +25,7 @@ def idle_waves(periods=6, points_per_period=200):
         waves[f"v({name})"] = np.full_like(time, SUPPLY)
     phase = (time % 1e-6) / 1e-6
     waves["v(reg_strobe)"] = np.where((phase > 0.3) & (phase < 0.8), SUPPLY, 0.0)
+    waves["v(fc_strobe)"] = np.where((time > 1.3e-6) & (time < 1.8e-6), SUPPLY, 0.0)
     for source, current in (("vlogic", -1.0e-6), ("vclkdrv", -0.2e-6), ("vclkref", -0.05e-6)):
         waves[f"v({source})"] = np.full_like(time, SUPPLY)
         waves[f"i({source})"] = np.full_like(time, current)
@@ -111,6 +112,20 @@ def test_idle_run_passes():
     quiescent.check_idle(idle_waves(), SUPPLY, 0.25e-6, 4)
 
 
+def test_window_without_its_check_raises():
+    waves = idle_waves()
+    waves["v(fc_strobe)"][:] = 0.0
+    with pytest.raises(quiescent.BenchError, match="fc_strobe rose 0 times"):
+        quiescent.check_idle(waves, SUPPLY, 0.25e-6, 4)
+
+
+def test_second_check_strobe_raises():
+    waves = idle_waves()
+    waves["v(fc_strobe)"][(waves["time"] > 2.3e-6) & (waves["time"] < 2.8e-6)] = SUPPLY
+    with pytest.raises(quiescent.BenchError, match="fc_strobe rose 2 times"):
+        quiescent.check_idle(waves, SUPPLY, 0.25e-6, 4)
+
+
 def test_pulse_in_the_window_raises():
     waves = idle_waves()
     waves["v(ton_start)"][400:450] = SUPPLY
@@ -186,6 +201,33 @@ def test_garbled_mapping_raises(tmp_path, text):
         quiescent.mapped_cells(path)
 
 
+def test_wire_loads_known_answer(tmp_path):
+    path = tmp_path / "seq.spice"
+    path.write_text(MAPPED)
+    loaded, total = quiescent.wire_loads(path)
+    # clk: port and one input pin, fanout 1; net 1: driver and one input, fanout 1
+    expected = 2 * quiescent.WIRE_LENGTH_UM[0] * quiescent.WIRE_F_PER_UM
+    assert total == pytest.approx(expected, rel=1e-9)
+    assert loaded.count("Cwire") == 2
+    assert loaded.index("Cwire") < loaded.upper().index(".ENDS")
+
+
+def test_wire_load_past_the_table_follows_the_slope(tmp_path):
+    loads = "\n".join(f"X{index} clk VGND VGND VPWR VPWR n{index} sky130_fd_sc_hd__inv_1" for index in range(8))
+    path = tmp_path / "seq.spice"
+    path.write_text(f".SUBCKT alt3lvl_seq clk VPWR VGND\n{loads}\n.ENDS alt3lvl_seq\n")
+    _, total = quiescent.wire_loads(path)
+    length = quiescent.WIRE_LENGTH_UM[-1] + 3 * quiescent.WIRE_SLOPE_UM
+    assert total == pytest.approx(length * quiescent.WIRE_F_PER_UM, rel=1e-9)
+
+
+def test_wire_loads_need_the_subcircuit(tmp_path):
+    path = tmp_path / "seq.spice"
+    path.write_text(MAPPED.replace(".ENDS alt3lvl_seq\n", ""))
+    with pytest.raises(quiescent.BenchError):
+        quiescent.wire_loads(path)
+
+
 def test_cells_missing_from_the_netlist_are_named(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
@@ -203,9 +245,19 @@ def test_unfilled_field_raises(tmp_path):
     assert text.split("\n")[:3] == ["title", '.include "header.spice"', '.include "cells.spice"']
 
 
-def test_logic_power_needs_every_level(tmp_path):
+def test_logic_run_needs_every_level(tmp_path):
     with pytest.raises(quiescent.BenchError, match="input levels"):
-        quiescent.logic_power(tmp_path, "header.spice", "cells.spice", {"reg_low": 0})
+        quiescent.launch_logic(tmp_path, "header.spice", {"reg_low": 0})
+
+
+def test_logic_run_needs_the_extracted_cells(tmp_path):
+    with pytest.raises(quiescent.BenchError, match="make seqcells"):
+        quiescent.launch_logic(tmp_path, "header.spice", quiescent.LOGIC_LEVELS, cells=tmp_path / "none.spice")
+
+
+def test_missing_build_names_make_cosim(tmp_path):
+    with pytest.raises(quiescent.BenchError, match="make cosim"):
+        quiescent.link_build(tmp_path, tmp_path / "none.vvp")
 
 
 def test_command_fails_without_its_corner(monkeypatch, capsys):
@@ -213,3 +265,119 @@ def test_command_fails_without_its_corner(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert quiescent.main() == 1
     assert "=" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Converter runs
+# ----------------------------------------------------------------------------
+
+VBAT = 3.0
+CHECK_EVERY = 33e-6
+
+
+def converter_run(checks, legs=(), base=1e-6, check_energy=40e-12, leg_energy=(3e-9, 0.1e-9), step=0.02,
+                  drift=0.5, length=200e-6):
+    """No-load converter waves: base power, an fccomp strobe at each of CHECKS with its energy, and legs.
+
+    LEGS holds (start, "up" or "down"); a leg draws its energy over 1 us and
+    moves VFLY by STEP volts, and VFLY drifts by DRIFT % of VBAT/2 per ms.
+    """
+    time = np.arange(0, length, 10e-9)
+    current = np.full_like(time, base / VBAT)
+    strobe = np.zeros_like(time)
+    for check in checks:
+        inside = (time >= check) & (time < check + 0.5e-6)
+        strobe[inside] = SUPPLY
+        current[inside] += check_energy / VBAT / 0.5e-6
+    up, down = np.zeros_like(time), np.zeros_like(time)
+    fly = VBAT / 2 * (1 + drift / 100 * time * 1e3)
+    for start, direction in legs:
+        inside = (time >= start) & (time < start + 1e-6)
+        (up if direction == "up" else down)[inside] = SUPPLY
+        current[inside] += leg_energy[0 if direction == "up" else 1] / VBAT / 1e-6
+        fly += np.clip((time - start) / 1e-6, 0, 1) * (step if direction == "up" else -step)
+    zero = np.zeros_like(time)
+    waves = {"time": time, "v(vbat)": np.full_like(time, VBAT), "i(vibat)": current,
+             "v(vdd)": np.full_like(time, SUPPLY), "i(vidd)": zero, "v(vout)": np.ones_like(time),
+             "v(top)": fly, "v(bot)": zero, "i(l1)": zero, "v(xdut.tonstart)": zero,
+             "v(xdut.fcstrobe)": strobe, "v(xdut.preu)": up, "v(xdut.pred)": down}
+    for name, node in quiescent.INPUTS.items():
+        waves[node] = np.full_like(time, SUPPLY * quiescent.LOGIC_LEVELS[name])
+    return waves
+
+
+def test_converter_known_answer():
+    checks = [30.5e-6 + index * CHECK_EVERY for index in range(5)]
+    shipped = quiescent.converter(converter_run(checks, drift=0.0), SUPPLY)
+    assert shipped["periods"] == 4
+    assert shipped["period_s"] == pytest.approx(CHECK_EVERY, rel=1e-3)
+    assert shipped["base_w"] == pytest.approx(1e-6, rel=1e-3)
+    assert shipped["check_j"] == pytest.approx(40e-12, rel=1e-2)
+    assert shipped["power_w"] == pytest.approx(1e-6 + 40e-12 / CHECK_EVERY, rel=1e-3)
+    assert shipped["levels"] == quiescent.LOGIC_LEVELS
+
+
+def test_converter_drift_known_answer():
+    checks = [30.5e-6 + index * CHECK_EVERY for index in range(5)]
+    assert quiescent.converter(converter_run(checks, drift=0.5), SUPPLY)["drift_pct_ms"] == pytest.approx(0.5)
+
+
+def test_converter_leaves_out_the_periods_with_a_leg():
+    checks = [30.5e-6 + index * CHECK_EVERY for index in range(5)]
+    waves = converter_run(checks, legs=[(checks[1] + 1e-6, "down")], drift=0.0)
+    shipped = quiescent.converter(waves, SUPPLY)
+    assert shipped["periods"] == 3
+    assert shipped["power_w"] == pytest.approx(1e-6 + 40e-12 / CHECK_EVERY, rel=1e-3)
+
+
+def test_converter_needs_two_quiet_periods():
+    checks = [30.5e-6, 30.5e-6 + CHECK_EVERY]
+    with pytest.raises(quiescent.BenchError, match="check periods"):
+        quiescent.converter(converter_run(checks), SUPPLY)
+
+
+def test_legs_known_answer():
+    checks = [30.5e-6 + index * 17e-6 for index in range(8)]
+    legs = [(check + 1e-6, "up" if index % 2 else "down") for index, check in enumerate(checks)]
+    waves = converter_run(checks, legs=legs, drift=0.5)
+    shipped = {"base_w": 1e-6, "check_j": 40e-12, "drift_pct_ms": 0.5}
+    found = quiescent.legs(waves, SUPPLY, shipped)
+    assert found["up_count"] == 3 and found["down_count"] == 4
+    assert found["up_j"] == pytest.approx(3e-9, rel=1e-3)
+    assert found["down_j"] == pytest.approx(0.1e-9, rel=1e-2)
+    assert found["up_pct"] == pytest.approx(0.02 / (VBAT / 2) * 100, rel=1e-2)
+    assert found["down_pct"] == pytest.approx(0.02 / (VBAT / 2) * 100, rel=1e-2)
+
+
+def test_legs_away_from_the_middle_raise():
+    checks = [30.5e-6 + index * 17e-6 for index in range(8)]
+    legs = [(check + 1e-6, "up" if index % 2 else "down") for index, check in enumerate(checks)]
+    waves = converter_run(checks, legs=legs, step=-0.02, drift=0.0)
+    with pytest.raises(quiescent.BenchError, match="not toward"):
+        quiescent.legs(waves, SUPPLY, {"base_w": 1e-6, "check_j": 40e-12, "drift_pct_ms": 0.0})
+
+
+def test_legs_need_both_directions():
+    checks = [30.5e-6 + index * 17e-6 for index in range(8)]
+    waves = converter_run(checks, legs=[(check + 1e-6, "down") for check in checks], drift=0.0)
+    with pytest.raises(quiescent.BenchError, match="leg up"):
+        quiescent.legs(waves, SUPPLY, {"base_w": 1e-6, "check_j": 40e-12, "drift_pct_ms": 0.0})
+
+
+# ----------------------------------------------------------------------------
+# Leg rates
+# ----------------------------------------------------------------------------
+
+def test_leg_rates_of_a_rising_drift(monkeypatch):
+    """A rising drift of 0.11 %/ms against legs of 1.7 % gives one leg down for each 1.7 % and no leg up."""
+    monkeypatch.setattr(quiescent, "LEG_SECONDS", 0.2)
+    rates = quiescent.leg_rates(0.11, 1.7, 1.7)
+    assert rates["legs_up"] == 0
+    assert rates["legs_down"] == pytest.approx(0.11e3 / 1.7, abs=5)
+    assert 1 / rates["checks"] == pytest.approx(32e-6, rel=0.05)
+
+
+def test_leg_rates_need_the_build(monkeypatch, tmp_path):
+    monkeypatch.setattr(quiescent, "LEG_BENCH", tmp_path / "none.vvp")
+    with pytest.raises(quiescent.BenchError, match="make cosim"):
+        quiescent.leg_rates(0.11, 1.7, 1.7)

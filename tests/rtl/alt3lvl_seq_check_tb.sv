@@ -31,11 +31,15 @@ module alt3lvl_seq_check_tb;
   localparam int FULL_SOFT       = 64;
   localparam int ZERO_EDGES      = 6;
   localparam int SHORT_CHECK     = 16;
+  localparam int SHORT_TICK      = 8;
   localparam int SHORT_REFRESH   = 64;
-  localparam int SHORT_DRIFT     = 48;
+  localparam int SHORT_DRIFT     = 96;
+  localparam int SHORT_RESET     = 48;
   localparam int FULL_CHECK      = 32;
+  localparam int FULL_TICK       = 32;
   localparam int FULL_REFRESH    = 4096;
-  localparam int FULL_DRIFT      = 4096;
+  localparam int FULL_DRIFT      = 32768;
+  localparam int FULL_RESET      = 4096;
 
   // ----------------------------------------------------------------------------
   // Sequencers
@@ -53,9 +57,11 @@ module alt3lvl_seq_check_tb;
       .PRECHARGE_CYCLES(SHORT_PRECHARGE),
       .SOFT_PULSES     (SHORT_SOFT),
       .ZERO_EDGES      (ZERO_EDGES),
-      .CHECK_CYCLES    (SHORT_CHECK),
-      .REFRESH_CYCLES  (SHORT_REFRESH),
-      .DRIFT_CYCLES    (SHORT_DRIFT)
+      .CHECK_CYCLES      (SHORT_CHECK),
+      .TICK_CYCLES       (SHORT_TICK),
+      .REFRESH_CYCLES    (SHORT_REFRESH),
+      .DRIFT_CYCLES      (SHORT_DRIFT),
+      .RESET_DRIFT_CYCLES(SHORT_RESET)
   ) dut (
       .clk         (clk),
       .rst_n       (rst_n),
@@ -85,9 +91,11 @@ module alt3lvl_seq_check_tb;
       .PRECHARGE_CYCLES(FULL_PRECHARGE),
       .SOFT_PULSES     (FULL_SOFT),
       .ZERO_EDGES      (ZERO_EDGES),
-      .CHECK_CYCLES    (FULL_CHECK),
-      .REFRESH_CYCLES  (FULL_REFRESH),
-      .DRIFT_CYCLES    (FULL_DRIFT)
+      .CHECK_CYCLES      (FULL_CHECK),
+      .TICK_CYCLES       (FULL_TICK),
+      .REFRESH_CYCLES    (FULL_REFRESH),
+      .DRIFT_CYCLES      (FULL_DRIFT),
+      .RESET_DRIFT_CYCLES(FULL_RESET)
   ) dut_full (
       .clk         (clk),
       .rst_n       (rst_n),
@@ -170,16 +178,17 @@ module alt3lvl_seq_check_tb;
 
   mode_t  mode;
   phase_t phase;
-  int     precharge_target, soft_target, check_target, quiet_target, drift_target;
+  int     precharge_target, soft_target, check_target, tick_target, quiet_target, drift_target, reset_target;
   int     good_readings, soft_pulses, zero_edges;
   bit     low_held, previous_low, divider_strobe;
   bit     positive, reg_seen, done_early, timed_out;
   logic   sign, use_s2, leg_up;
 
-  // Idle balance: rising edges since fccomp last ran, since the last push
-  // and since the last crossing, with the previous reading and the drift
-  int idle_count, quiet_count, drift_count;
-  bit fc_since_rise, refresh_due, quiet_due, drift_known;
+  // Idle balance: rising edges since fccomp last ran, rising edges in the
+  // tick, ticks since the last push and since the last crossing, with the
+  // previous reading and the drift
+  int idle_count, tick_count, quiet_count, drift_count;
+  bit fc_since_rise, fc_at_fall, refresh_due, quiet_due, drift_known;
   bit quiet_restart, drift_restart;
   bit last_high, pushed, drift_up;
 
@@ -204,9 +213,11 @@ module alt3lvl_seq_check_tb;
     use_s2         = 1'b0;
     leg_up         = 1'b0;
     idle_count     = 0;
+    tick_count     = 0;
     quiet_count    = 0;
-    drift_count    = 0;
+    drift_count    = (drift_target - reset_target) / tick_target;
     fc_since_rise  = 1'b0;
+    fc_at_fall     = 1'b0;
     quiet_restart  = 1'b0;
     drift_restart  = 1'b0;
     last_high      = 1'b0;
@@ -283,7 +294,7 @@ module alt3lvl_seq_check_tb;
   // changed with no push since the previous one is a crossing, and the drift
   // takes its direction. A leg follows a reading above VBAT/2 under a rising
   // drift, or below it under a falling one, while the drift is remembered,
-  // and any reading once the quiet timer is due.
+  // and with no drift remembered any reading once the quiet timer is due.
   task automatic record_push(bit high);
     last_high     = high;
     pushed        = 1'b1;
@@ -299,7 +310,7 @@ module alt3lvl_seq_check_tb;
       model_crossings = model_crossings + 1;
     end
 
-    if (quiet_due || ((crossing || drift_known) && high == drift_up)) begin
+    if ((quiet_due && !drift_known) || ((crossing || drift_known) && high == drift_up)) begin
       record_push(high);
       leg_up     = !high;
       phase      = REFRESH_LEG;
@@ -393,16 +404,21 @@ module alt3lvl_seq_check_tb;
     return phase == REFRESH_STROBE || phase == REFRESH_LEG || phase == REFRESH_HOLD;
   endfunction
 
-  // The idle timers count rising edges and are read before they move. A push
-  // or a crossing restarts its timer at the first rising edge after the edge
-  // that decided it, so one decided at a rising edge still counts there.
+  // The idle timers count on rising edges and are read before they move: the
+  // check timer every edge, the quiet and drift timers every tick. A push or
+  // a crossing restarts its timer at the first rising edge after the edge
+  // that decided it, so one decided at a rising edge still counts there. A
+  // strobe seen at a falling edge holds off the check until the count has
+  // been cleared at the next rising edge.
   always @(clk)
     if (rst_n === 1'b1) begin
-      bit rising, held, precharging, quiet_start, drift_start;
+      bit rising, held, precharging, quiet_start, drift_start, tick;
       rising      = clk === 1'b1;
-      refresh_due = idle_count == check_target - 1;
-      quiet_due   = quiet_count == quiet_target - 1;
-      drift_known = drift_count < drift_target - 1;
+      refresh_due = idle_count == check_target - 1 && !fc_at_fall;
+      quiet_due   = quiet_count == quiet_target / tick_target;
+      drift_known = drift_count < drift_target / tick_target;
+      tick        = tick_count == tick_target - 1;
+      if (!rising) fc_at_fall = expected_commands() >> 1 & 1;
       precharging = mode == PRECHARGE;
       held        = precharging || refreshing();
       if (rising) begin
@@ -415,12 +431,14 @@ module alt3lvl_seq_check_tb;
       model_edge(rising);
 
       if (rising) begin
-        if (held || fc_since_rise) idle_count = 0;
+        if (held || fc_since_rise || fc_at_fall) idle_count = 0;
         else if (!refresh_due) idle_count = idle_count + 1;
         if (quiet_start) quiet_count = 0;
-        else if (!quiet_due) quiet_count = quiet_count + 1;
-        if (drift_start) drift_count = 0;
-        else if (drift_known) drift_count = drift_count + 1;
+        else if (tick && !quiet_due) quiet_count = quiet_count + 1;
+        if (precharging) drift_count = (drift_target - reset_target) / tick_target;
+        else if (drift_start) drift_count = 0;
+        else if (tick && drift_known) drift_count = drift_count + 1;
+        tick_count    = tick ? 0 : tick_count + 1;
         fc_since_rise = 1'b0;
       end
     end
@@ -894,8 +912,10 @@ module alt3lvl_seq_check_tb;
     precharge_target = full_counts ? FULL_PRECHARGE : SHORT_PRECHARGE;
     soft_target      = full_counts ? FULL_SOFT : SHORT_SOFT;
     check_target     = full_counts ? FULL_CHECK : SHORT_CHECK;
+    tick_target      = full_counts ? FULL_TICK : SHORT_TICK;
     quiet_target     = full_counts ? FULL_REFRESH : SHORT_REFRESH;
     drift_target     = full_counts ? FULL_DRIFT : SHORT_DRIFT;
+    reset_target     = full_counts ? FULL_RESET : SHORT_RESET;
     follow_legs      = 1'b0;
 
     random_plan     = 1'b0;
@@ -1210,9 +1230,10 @@ module alt3lvl_seq_check_tb;
     expect_true(ton_start === 1'b0 && model_pulses > 0, "no pulse at no load");
   endtask
 
-  // A leg given by the quiet timer, in clock periods after the push before it
-  task automatic expect_quiet_gap(int target, int check);
-    expect_true(leg_gap > target - 1 && leg_gap < target + check + 2,
+  // A leg given by the quiet timer, in clock periods after the push before it.
+  // The timer is due after its last whole tick, so up to a tick early.
+  task automatic expect_quiet_gap(int target, int tick, int check);
+    expect_true(leg_gap > target - tick - 1 && leg_gap < target + check + 2,
                 $sformatf("leg at %0.1f ns, %0.1f periods after the previous push", push_time, leg_gap));
   endtask
 
@@ -1258,7 +1279,7 @@ module alt3lvl_seq_check_tb;
                 $sformatf("%0d crossings, drift up %b, %0d legs down", model_crossings, drift_up, legs_down));
 
     wait_checks(3);
-    expect_true($realtime - soft_time > SHORT_DRIFT * 2 * HALF, "third check within the reset drift");
+    expect_true($realtime - soft_time > SHORT_RESET * 2 * HALF, "third check within the reset drift");
     expect_true(legs_down == 2 && legs_up == 0, $sformatf("%0d legs up, %0d legs down", legs_up, legs_down));
     end_case();
   endtask
@@ -1301,10 +1322,35 @@ module alt3lvl_seq_check_tb;
 
     for (int i = 1; i <= 2; i++) begin
       wait_legs(legs + i, 2 * SHORT_REFRESH * 2 * HALF);
-      expect_quiet_gap(SHORT_REFRESH, SHORT_CHECK);
+      expect_quiet_gap(SHORT_REFRESH, SHORT_TICK, SHORT_CHECK);
     end
     expect_true(model_refreshes - checks >= 4 && legs_up == 0 && model_crossings == 0,
                 $sformatf("%0d checks, %0d legs up, %0d crossings", model_refreshes - checks, legs_up, model_crossings));
+    end_case();
+  endtask
+
+  // A drift seen at a crossing holds off the quiet timer. VFLY low after the
+  // crossing's leg down is what a rising drift gives, so no leg follows until
+  // the drift is forgotten, and each check strobes fccomp once.
+  task automatic case_known_drift(string name);
+    int checks, strobes;
+    begin_case(name, 1'b0);
+    run_pulses(SHORT_SOFT + 2);
+    vfly_high = 1'b0;
+    wait_checks(1);
+    vfly_high = 1'b1;
+    wait_legs(1, 3 * SHORT_CHECK * 2 * HALF);
+    vfly_high = 1'b0;
+    checks    = model_refreshes;
+    strobes   = readings;
+
+    wait_legs(2, 2 * SHORT_DRIFT * 2 * HALF);
+    expect_true(model_crossings == 1 && legs_down == 1 && legs_up == 1,
+                $sformatf("%0d crossings, %0d legs down, %0d legs up", model_crossings, legs_down, legs_up));
+    expect_true(leg_gap > SHORT_DRIFT - SHORT_TICK - 1,
+                $sformatf("leg up %0.1f periods after the crossing's leg, within the drift memory", leg_gap));
+    expect_true(readings - strobes == model_refreshes - checks,
+                $sformatf("%0d fccomp strobes for %0d checks", readings - strobes, model_refreshes - checks));
     end_case();
   endtask
 
@@ -1324,7 +1370,7 @@ module alt3lvl_seq_check_tb;
       expect_true(legs_down == 2, $sformatf("%0d legs down by the check after the first leg", legs_down));
     end else begin
       wait_legs(2, 2 * SHORT_REFRESH * 2 * HALF);
-      expect_quiet_gap(SHORT_REFRESH, SHORT_CHECK);
+      expect_quiet_gap(SHORT_REFRESH, SHORT_TICK, SHORT_CHECK);
       expect_true(legs_up == 2 && model_refreshes - checks >= 3,
                   $sformatf("%0d legs up, %0d checks between them", legs_up, model_refreshes - checks - 1));
     end
@@ -1389,7 +1435,7 @@ module alt3lvl_seq_check_tb;
     vfly_high = 1'b1;
     checks    = model_refreshes;
     wait_legs(1, 2 * SHORT_REFRESH * 2 * HALF);
-    expect_quiet_gap(SHORT_REFRESH, SHORT_CHECK);
+    expect_quiet_gap(SHORT_REFRESH, SHORT_TICK, SHORT_CHECK);
     expect_true(legs_down == 1 && model_crossings == 0 && model_refreshes - checks >= 3,
                 $sformatf("%0d legs down, %0d crossings, %0d checks", legs_down, model_crossings,
                           model_refreshes - checks));
@@ -1403,7 +1449,7 @@ module alt3lvl_seq_check_tb;
     run_pulses(FULL_SOFT + 4, 2.0e6);
     vfly_high = 1'b0;
     wait_legs(1, (FULL_REFRESH + 2 * FULL_CHECK) * 2 * HALF);
-    expect_quiet_gap(FULL_REFRESH, FULL_CHECK);
+    expect_quiet_gap(FULL_REFRESH, FULL_TICK, FULL_CHECK);
     expect_true(legs_up == 1 && legs_down == 0 && model_refreshes >= FULL_REFRESH / (FULL_CHECK + 2),
                 $sformatf("%0d legs up, %0d legs down, %0d checks", legs_up, legs_down, model_refreshes));
     end_case();
@@ -1509,6 +1555,7 @@ module alt3lvl_seq_check_tb;
     case_crossing_rising("idle_crossing_rising");
     case_crossing_falling("idle_crossing_falling");
     case_quiet_timer("idle_quiet_timer_alone");
+    case_known_drift("idle_known_drift_holds_quiet_timer");
     case_leg_not_crossed("idle_leg_repeats_on_drift_side", 1'b1);
     case_leg_not_crossed("idle_leg_waits_against_drift", 1'b0);
     case_leg_crosses("idle_leg_crossing_no_drift");

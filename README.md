@@ -39,7 +39,8 @@ Every sequencer output passes a dac_bridge and a kit buffer
 (sky130_fd_sc_hd__buf_2, transistor level) before it reaches a block, and every
 block output passes a kit buffer before its adc_bridge. For the quiescent
 figure the sequencer is also mapped to sky130_fd_sc_hd cells (`make seqmap`)
-and simulated alone at transistor level.
+and simulated alone at transistor level on the kit's cells extracted from
+their layouts (`make seqcells`), with estimated wire loads.
 
 ## 2 Results
 
@@ -68,14 +69,14 @@ table.
 | vout_step | all corners | 0.78 % to 2.49 % | at most 3 % | met |
 | vfly_step | all corners | 1.10 % to 3.38 % | at most 5 % | met |
 | vsw_step | all corners | 2.07 V to 2.51 V (XMR24) | at most 1.98 V | missed |
-| quiescent | tt, 3.0 V | 5.25 uW (2.58 uW converter, 2.67 uW sequencer) | at most 6 uW | met |
+| quiescent, quiescent_noload | tt, 3.0 V | 5.58 uW (2.48 uW converter with its checks, 2.30 uW sequencer, 0.80 uW legs) | at most 6 uW | met |
 | sensor_sign | all corners | 0.47 mA to 0.55 mA | at most 5 mA | met |
 | sensor_sign_mismatch | tt, 30 samples | 0.08 mA to 4.27 mA | at most 5 mA | met |
 | model_eff_20ua, model_agreement | all corners | no figure, the model's pulse deck fails | at least 65 %, within 3 points | pending |
 | logic_bench | RTL | 0 failures | 0 | met |
 | logic_reset | RTL | 0 unknown bits | 0 | met |
 | flow_route | sky130hd | 0 violations | 0 | met |
-| flow_slack_slow / flow_slack_fast | ss_100C_1v60 / ff_n40C_1v95 | 0.72 ns / 0.30 ns | at least 0 | met |
+| flow_slack_slow / flow_slack_fast | ss_100C_1v60 / ff_n40C_1v95 | 0.58 ns / 0.27 ns | at least 0 | met |
 | startup_settle_load | tt, 2.5 V, 2 mA | 114.6 us | at most 200 us | met (own row) |
 | regcomp_offset_mismatch | tt, 20 samples | -2.36 mV to +2.64 mV (3 sigma) | within 5 mV | met (own row) |
 | commutation_undershoot, _bot | all corners, 2.5/2.9/3.3 V | 0.064 V / 0.040 V worst | at most 0.2 V | met (own rows) |
@@ -85,20 +86,26 @@ table.
 | turnoff_lx_low, turnoff_lx_high | all corners | -0.032 V to 1.29 V | -0.09 V to 1.3 V | met (own rows) |
 | vbatgood_low | all corners, 2.5/3.3 V | 2.416 V to 2.440 V | at least 2.3 V | met (own row) |
 
-The quiescent bench is a command bench (benches/quiescent.py). It runs the
-no-load converter for 200 us as before, reads the levels at the sequencer's
-inputs over its measuring window, and then runs the sequencer mapped to kit
-cells alone at transistor level at the same corner, with those input levels,
-the clock of the converter bench through a kit buffer, and the settled-start
-parameters of the co-simulated build (design note 48). It prints the sum as
-power_uw, and the two parts as analog_uw and logic_uw. The figure in the
-table comes from `signoff sim` quiescent at tt and 3.0 V on the sources of
-this branch (schematic cells, mapped sequencer from the kit's cell
-netlists). The converter's part holds the idle checks, one fccomp strobe
-every 32 cycles, and no refresh leg came in its window. The mapped sequencer
-drew 2.55 uW to 2.91 uW in each of the four periods idle in RUN. Those
-periods come before the first idle check, so the logic's switching at a
-check is left out.
+The quiescent bench is a command bench (benches/quiescent.py, design note
+50). It runs the no-load converter for 200 us with the shipped counts and
+takes its power over whole check periods without a leg, the base power
+between checks, the energy of a check and the drift of VFLY. A second
+converter run with a leg at every check gives the energy and step of a leg
+each way, and benches/quiescent_legs.sv runs the shipped RTL in Icarus for
+1 s at that drift and those steps to count the legs. The sequencer, mapped
+to kit cells, runs alone at transistor level on the kit's cells extracted
+by Magic (`make seqcells`), with a wire load on each net, over one check
+period in RUN that holds one check. The figure is the sum, printed as
+power_uw, and both the locked row and the own row quiescent_noload read it.
+The figures
+in the table come from `signoff sim` quiescent at tt and 3.0 V on the
+sources of this branch (converter on the schematic of every cell). The
+check period is 32 us, a check draws 44.8 pJ beside a base of 1.31 uW,
+and VFLY drifts by 0.015 %/ms. A leg up draws 7.56 nJ and a leg down
+0.018 nJ. That drift is too slow to cross VBAT/2 between quiet legs, so
+the legs alternate (106 up and 111 down a second), and those legs up
+are the 0.80 uW of the legs. The sequencer drew 2.30 uW over its check
+period, with 3821 fF of estimated wiring.
 
 The no-load balance is held by the noload bench, which runs the converter
 for 400 us at no load from reset with the product's refresh counts (design
@@ -110,11 +117,10 @@ output leaves the 1.0 V +-3 % band at no load, because it rises by about
 8 mV/ms with no pulse or load to take the charge back (open item noload_vout).
 
 Every other whole-converter bench keeps the sequencer in d_cosim and leaves
-its power out. At 1 mA the idle logic's 2.67 uW is about 0.22 points of
-efficiency: 91.83 % would become 91.61 % at 2.5 V and 91.29 % would become
-91.07 % at 3.3 V (by hand, on the steady figures at tt of an earlier
-`signoff sim`, schematic). While it pulses the logic switches more than idle, so this is a
-lower bound.
+its power out. At 1 mA the idle logic's 2.30 uW is about 0.19 points of
+efficiency (by hand, on the steady figures at tt of an earlier `signoff
+sim`, schematic: 91.83 % at 2.5 V and 91.29 % at 3.3 V). While it pulses
+the logic switches more than idle, so this is a lower bound.
 
 The stress rows now count every 1.8 V transistor of the power stage and
 every other one with a terminal on LX, TOP or BOT (107 devices, design note
@@ -200,17 +206,17 @@ the stress figures and carry the kill cell and the double-tail regcomp, and
 took about 1.5 times the analysis time of the CI run on fbe6ad0. Eighteen
 runs exceed their budget (open item cpu_budget).
 
-The quiescent bench now adds the run of the mapped sequencer, 6.75 us of
-the sequencer alone, which took 219 s of analysis time at tt beside 330 s
-for the converter run (`signoff sim` on the sources of this branch), so the
-bench spends about 550 s, over its budget. The six noload runs of 400 us
-took 590 s to 660 s each in `signoff sim` (open item cpu_budget).
+The quiescent bench now runs its two converter runs side by side with the
+mapped sequencer on extracted cells over 35.25 us. At tt the converter run
+took 302 s of analysis time and the sequencer 1718 s (`signoff sim`
+on the sources of this branch), over its budget. The six noload runs of
+400 us took 590 s to 660 s each in `signoff sim` (open item cpu_budget).
 
 ## 3 Use
 
 The tools below must be installed: ngspice 45 with XSPICE and d_cosim, Icarus
 Verilog 13, Python 3 with numpy, pytest and KLayout's Python module
-(klayout, for `make gds`), Magic and netgen (used by signoff for LVS),
+(klayout, for `make gds`), Magic (for `make seqcells`, and with netgen used by signoff for LVS),
 OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME (for `make flow` and `make seqmap`), the
 sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
@@ -240,7 +246,10 @@ python3 -m pip install numpy pytest && make test
 slow and fast corners with a 5 % derate, in build/flow). `make seqmap` maps
 the sequencer to kit cells with the flow's Yosys settings (flow/seqmap.tcl)
 and writes SPICE netlists of the product and the settled-start parameters to
-build/seqmap, which the quiescent bench needs. `make model`
+build/seqmap, and `make seqcells` extracts the kit cells of the settled-start
+mapping from their layouts with Magic (flow/seqcells.py), capacitance only
+with junction areas, into build/seqmap/cells_extracted.spice. The quiescent
+bench needs both. `make model`
 runs the model's command bench at the four corners. `make saves` writes the
 save lists of the stress figures (benches/stress_*.inc), which the tests
 compare with the netlists. `make layout-png` draws the layout views in doc/
