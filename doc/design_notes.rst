@@ -1002,9 +1002,15 @@ drift is now kept for 32 768 cycles, the drift taken at reset for 4096,
 and the quiet timer turns on a leg only while no drift is kept, so a drift
 between about 0.05 %/ms and the fastest one no longer draws alternating
 legs (make logic-idle and the leg-rate runs of benches/quiescent_legs.sv).
-In the OpenROAD flow the gates' latches borrow time up to the edge that
-closes them, and STA gives such a path a slack of 0, so the flow's setup
-slack is taken over the other endpoints. The clock gating checks hold
+The first gated register computed each bank's next value in a continuous
+assignment of the next-state function, which read the event flops and the
+comparator inputs as module signals. Icarus re-evaluates such an assignment
+only when the function's arguments change, so the next value went stale
+when an event arrived between edges, and pulses in the event testbench
+(make logic) ended an edge late. Every input that the function reads is now
+one of its arguments. In the OpenROAD flow the gates' latches borrow time
+up to the edge that closes them, and STA gives such a path a slack of 0, so
+the flow's setup slack is taken over the other endpoints. The clock gating checks hold
 96 ns at the slow corner.
 
 The quiescent bench now gives the figure of the whole idle operation. It
